@@ -1,0 +1,43 @@
+* WHOLE-CHANNEL BENCH
+* Shared by the conversion decks, which set the electrode, stimulus and range parameters first.
+* Edge k of clk rises at tedge + k*period. rst_n releases the loop at edge 6, the settle ends at edge 22
+* where phi falls, and the window runs from the rising phi edge at edge 86 for 256 cycles.
+
+.param period=3.90625u tedge=1u
+.param window=256 first_edge=86 phi_delay=10n
+.param tstart={tedge + first_edge*period + phi_delay}
+.param tend={tstart + window*period}
+.param tstop={tend + 2*period}
+.param omega={2*3.141592653589793*256k/128}
+
+* SUPPLIES AND REFERENCE
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+iiref avdd iref {iref_na*1n}
+ciref iref 0 1p
+
+* CLOCKS AND CONTROLS
+* Each comes through 1 kOhm with 5 ns edges. phi moves 10 ns after the clock edge, as from a stimulus generator.
+vclk clk_source 0 pulse(0 {dvdd} {tedge} 5n 5n {period/2-5n} {period})
+rclk clk_source clk 1k
+vphi phi_source 0 pulse({dvdd} 0 {tedge + 22*period + phi_delay} 5n 5n {64*period-5n} {128*period})
+rphi phi_source phi 1k
+vrst rst_source 0 pwl(0 0 {tedge + 5.5*period} 0 {tedge + 5.5*period + 5n} {dvdd})
+rrst rst_source rst_n 1k
+vrange range_source 0 {range_bit*dvdd}
+rrange range_source range 1k
+vnsel nsel_source 0 0
+rnsel2 nsel_source nsel2 1k
+rnsel1 nsel_source nsel1 1k
+rnsel0 nsel_source nsel0 1k
+
+* ELECTRODE
+* The working electrode follows vcm from a sensing source and returns its current to vss.
+bwe we 0 v = v(vcm) + {amp_mv*1m} * sin({omega}*(time - {tstart}) + {lead_deg}*3.141592653589793/180)
+rseries we membrane {rs}
+rmembrane membrane ce {rm}
+cmembrane membrane ce {cm}
+
+* CHANNEL
+xchannel avdd dvdd 0 iref ce vcm clk phi rst_n range nsel2 nsel1 nsel0 done
++ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 channel

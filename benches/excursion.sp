@@ -1,0 +1,29 @@
+Jinloq counter-electrode excursion, 100 nA at 2 kHz, phi edges on the current peaks, 100 nA range
+.include ../spice/channel.spice
+.include ../spice/phase_gen.spice
+.param iref_na=100 range_bit=0 full_scale_na=100
+.param amp_mv=68.94 lead_deg=45 rs=100k rm=1meg cm=100p
+.include channel_bench.inc
+.model conversion_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conversion.vvp"]
+.param settled={tedge + 22*period} measured={tedge + 150*period}
+.csparam settled={settled} measured={measured} vdd={vdd}
+.save v(ce) v(vcm) v(xchannel.dump)
+.control
+tran 0.2u $&measured
+let ce_error = v(ce) - v(vcm)
+meas tran ce_high max ce_error from=$&settled to=$&measured
+meas tran ce_low min ce_error from=$&settled to=$&measured
+let vcm_error = v(vcm) - vdd/2
+meas tran vcm_high max vcm_error from=$&settled to=$&measured
+meas tran vcm_low min vcm_error from=$&settled to=$&measured
+let dump_error = v(xchannel.dump) - v(vcm)
+meas tran dump_high max dump_error from=$&settled to=$&measured
+meas tran dump_low min dump_error from=$&settled to=$&measured
+let ce_peak_mv = 1000*(abs(ce_high)*(abs(ce_high) ge abs(ce_low)) + abs(ce_low)*(abs(ce_low) gt abs(ce_high)))
+let vcm_peak_mv = 1000*(abs(vcm_high)*(abs(vcm_high) ge abs(vcm_low)) + abs(vcm_low)*(abs(vcm_low) gt abs(vcm_high)))
+let dump_peak_mv = 1000*(abs(dump_high)*(abs(dump_high) ge abs(dump_low)) + abs(dump_low)*(abs(dump_low) gt abs(dump_high)))
+echo "ce_peak_mv = $&ce_peak_mv"
+echo "vcm_peak_mv = $&vcm_peak_mv"
+echo "dump_peak_mv = $&dump_peak_mv"
+.endc
+.end

@@ -1,0 +1,52 @@
+.subckt bias avdd vss iref vcm vcmf dump iota isrc isnk
+
+* NMOS REFERENCE MIRROR
+xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drains near 0.35 V
+xmn0 n0 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, L=16u for matching
+xmn0c ng iref n0 vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, vgs below the unit's
+
+* copy to the source reference
+xmn1 n1 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
+xmn1c isrc iref n1 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
+
+* copy to the integrator
+xmn2 n2 ng vss vss sg13_hv_nmos w=11u l=16u ng=5 $ five unit fingers, 0.5 uA
+xmn2c iota iref n2 vss sg13_hv_nmos w=15u l=4u ng=5 $ five unit cascode fingers
+
+* copy to the pmos mirror
+xmn3 n3 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
+xmn3c pg iref n3 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
+
+* copy to the dump follower
+xmn4 n4 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
+xmn4c fb iref n4 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
+
+* PMOS MIRROR
+xmp0 pg pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm/gds near 4000 so no cascode
+xmp1 isnk pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the sink reference
+xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the dump follower
+
+* COMMON-MODE DIVIDER
+xrtop avdd vcm vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.55 uA at 3.3 V
+xrbot vcm vss vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm
+xcvcm vcm vss cap_cmim w=44.7u l=44.7u $ 3 pF, 4.5 us with the 1.5 MOhm divider
+
+* OTA REFERENCE FILTER
+xrflt vcm vcmf vss rhigh w=0.5u l=202.3u b=19 $ 12 MOhm, eight times the divider, so vcm settles first
+xcvcmf vcmf vss cap_cmim w=22.4u l=22.4u $ 0.75 pF, 12 us with the resistor's own 0.4 pF
+
+* DUMP FOLLOWER
+* The follower pair returns its bias to a replica divider, not to vcm, because
+* the two 100 nA copies differ by a few nA and vcm must carry no current.
+xrreptop avdd mid vss rhigh w=0.5u l=134.7u b=9 $ 4 MOhm, as the vcm divider
+xrrepbot mid vss vss rhigh w=0.5u l=134.7u b=9 $ 4 MOhm
+xcmid mid vss cap_cmim w=25.8u l=25.8u $ 1 pF
+xmna fa fa mid vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, matches the output nmos
+xmpb fb fb mid mid sg13_hv_pmos w=6.4u l=4u ng=1 $ gm/ID 18, own well, matches the output pmos
+xmnd avdd fa dump vss sg13_hv_nmos w=3u l=4u ng=1 $ sources the sink's spare current
+xmpd vss fb dump dump sg13_hv_pmos w=6.4u l=4u ng=1 $ own well, sinks the source's spare current
+
+* WIRE LOADS
+cwire_iref iref vss 20f
+
+.ends

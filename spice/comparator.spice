@@ -1,0 +1,51 @@
+.subckt comparator avdd dvdd vss in ref clk below
+
+* CLOCK INVERTER ON DVDD
+xclkinv_n clkb_lv clk vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ 10 uA at dvdd 1.08 V, slow
+xclkinv_p clkb_lv clk dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 $ 5.4 uA at dvdd 1.08 V, slow
+
+* CLOCK UP-SHIFTER
+xshift_n1 upb clk vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 31 uA at dvdd 1.08 V, slow, overpowers shift_p1
+xshift_n2 up clkb_lv vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 $ matched to shift_n1
+xshift_p1 upb up avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 $ L=2u, 3.5 uA at vgs 2 V, fast
+xshift_p2 up upb avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 $ matched to shift_p1
+
+* EVALUATE DRIVER
+xevaldrv_n eval up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ drives tail and four precharge gates
+xevaldrv_p eval up avdd avdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ rising edge starts evaluation
+
+* STRONGARM
+xtail tail eval vss vss sg13_hv_nmos w=0.4u l=8u ng=1 $ 5 uA at slow, sets the pair near gm/ID 11
+xin_p sidea in tail vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um2, offset sigma 3.5 mV
+xin_n sideb ref tail vss sg13_hv_nmos w=4u l=2u ng=1 $ matched to in_p
+xlatch_na outa outb sidea vss sg13_hv_nmos w=1u l=1u ng=1 $ regeneration, tau under 1 ns at slow
+xlatch_nb outb outa sideb vss sg13_hv_nmos w=1u l=1u ng=1 $ matched to latch_na
+xlatch_pa outa outb avdd avdd sg13_hv_pmos w=1u l=1u ng=1 $ tau 1.2 ns at slow, L=1u for mismatch
+xlatch_pb outb outa avdd avdd sg13_hv_pmos w=1u l=1u ng=1 $ matched to latch_pa
+xpre_oa outa eval avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 $ restores 20 fF in 2 ns at slow
+xpre_ob outb eval avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 $ matched to pre_oa
+xpre_sa sidea eval avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 $ clears memory of the last decision
+xpre_sb sideb eval avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 $ matched to pre_sa
+
+* OUTPUT INVERTERS
+xbufa_n seta outa vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ equal loads on outa and outb
+xbufa_p seta outa avdd avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ weak pull-up, trips below avdd/2
+xbufb_n setb outb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ matched to bufa_n
+xbufb_p setb outb avdd avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ matched to bufa_p
+
+* SR LATCH
+xsr_na1 lessb seta vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum
+xsr_na2 lessb more vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum
+xsr_pa1 sr_a seta avdd avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ series pair, twice the width
+xsr_pa2 lessb more sr_a avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ series pair
+xsr_nb1 more setb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum
+xsr_nb2 more lessb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum
+xsr_pb1 sr_b setb avdd avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ series pair
+xsr_pb2 more lessb sr_b avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ series pair
+
+* DOWN-SHIFTER TO DVDD
+xdown_n below more vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ gate at avdd, strong pull-down
+xdown_p below more dvdd dvdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ 8 uA at dvdd 1.08 V, 3 ns into 20 fF
+cwire_below below vss 10f $ route to the logic, about 100 um
+
+.ends

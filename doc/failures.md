@@ -1,0 +1,39 @@
+# Design failures
+
+Each failure met while building the channel, with its cause and the fix. Figures are from the schematic.
+
+## Integrator
+
+- **Low OTA gm in the first cut.** The first OTA gave 26.3 uS at tt (stability bench). The NMOS cascode gates were tied to the mirror gates, which left the mirror device at 0.15 V of drain voltage, and its output conductance took signal current from the 0.2 uA cascode. We lifted the cascode gates by a 1.5 MOhm rhigh that carries the branch current, and set the mirror length to 4 um.
+- **gm below 30 uS at the fast corner.** At 70 C the input pair's weak-inversion gm/ID tops out near 21.5, which gave 29.5 uS. We widened the pair from 64 um to 96 um, raised the tail from 3.0 to 3.1 uA and trimmed the output branches from 0.2 to 0.18 uA, which keeps the OTA under 4 uA.
+
+## Bias
+
+- **Dump offset of 32 mV at the slow corner.** The dump follower's PMOS had its bulk at avdd, so 1.3 V of body bias raised its source-gate voltage to 1.28 V and collapsed the cascoded sink below it. Both follower PMOS now sit in their own wells, bulk tied to source.
+- **vcm settled in 114 us at tt.** The first vcmf filter (2 MOhm, 4 pF) loaded vcm and slowed it. The divider is now 2 x 3 MOhm with 3 pF, and the filter 12 MOhm with 0.75 pF, so the filter loads vcm by an eighth (52.9 us at tt in the startup bench).
+- **OTA bias of 0.55 uA.** One 11 um mirror device against 2.2 um units gave a different narrow-width effect. The copy is now five fingers of the unit width.
+- **Timestep too small on the dump node at the slow corner.** A 1 pF cap_cmim on the dump, with its 55 mOhm series resistor, and the own-well PMOS stopped the transient. The capacitor was removed.
+
+## Source and sink
+
+- **Steering charge of 15 fC into ce per edge.** The first steering latch was make-before-break, so it shorted ce to the dump (20 to 25 mV away) at each change, a 7.6 mV step on ce. Break-before-make NAND and NOR drivers, smaller switches and half-size dummies bring it to about 2 fC.
+- **Timestep too small in mismatch samples.** 7 to 10 of 20 ranges samples stopped at steering edges, on nodes next to the kit's rppd and rhigh resistors. ngspice's default charge tolerance (chgtol, 1e-14 C) is larger than the charge on those nodes. The project sets chgtol=1e-16, and all 20 samples then run.
+- **Too many devices for the whole-channel runs.** Each branch was a series stack of three (source) or five (sink) 0.5u/16u units, 80 devices in all, which made the whole-channel transient slow. Each stack became one device of the same area, and the nine coarse branches one device of nine fingers, which keeps the Pelgrom area of the sum and the split.
+
+## Switches
+
+- **Dead time too long at the slow corner.** With a 22 um turn-on resistor the dead time reached 29.5 ns at slow, because the RC corner and the switch threshold (84% of avdd at 2.7 V, 72% at 3.6 V) spread it 2.1 times from slow to fast. A 19 um resistor gives 12.5 to 25.8 ns.
+- **Dead-time measurement counted the wrong edges.** The first deadtime deck counted edges from time zero, and the power-up state of the phase latch shifted the count. The measurements now start from a time window after the first edges.
+
+## Comparator
+
+- **Offset too large.** The first pair (2u/1u with a hard 2u/0.45u tail) ran near gm/ID 2 and gave an offset sigma of about 10 mV over 6 samples at tt. A 4u/2u pair with a weak 0.4u/8u tail runs near gm/ID 11 and gives 4.0 mV over 10 samples. The loop chops the offset out, but a large offset slows the settle before the window.
+- **Kickback grew with the larger pair.** Kickback on the integrator output rose from 0.6 mV to 2.0 mV at tt (41 fC on the 20 pF stand-in). This charge comes from the OTA output and returns before the next decision, so it does not enter the count, and it was accepted.
+- **Comparator bench checked the wrong cycles.** The deck built its expected levels with `compose`, which reordered the list, so 10 cycles were judged against the wrong level. The levels are now kept in a `set` list and walked with `foreach`.
+
+## Benches and flow
+
+- **SPICE inline comments read as nodes.** A `*` in the middle of a device line was parsed as more nodes. Inline comments use `;` or `$`.
+- **Parallel runs emptied each other's folders.** Two `signoff sim` runs of one configuration share their output folder and empty it at start. Parallel runs while designing take their own `--out`.
+- **Comparisons in the readout were taken as redirections.** In a `.control` block `>` redirects output, so the count decoding failed. The decks compare with `gt`.
+- **Output step forced a 20 ns time step.** `tran 20n` limits ngspice's largest step to 20 ns, which gave about 200 points a clock cycle between the edges. The decks now ask for a 1 us output step.
