@@ -32,6 +32,10 @@ rup up_drive up 1k
 rdn dn_drive dn 1k
 rrng rng_drive rng 1k
 
+* The charge on nodes beside the kit's rppd and rhigh bodies is below ngspice's default chgtol, and
+* mismatch samples then stop at steering edges with a time step too small.
+.option chgtol=1e-16
+
 .control
 save i(vx) i(vbias) i(vss) v(vcm) v(dump_bias) v(avdd_bias)
 tran 50n 280u
