@@ -5,6 +5,10 @@ xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drain
 xmn0 n0 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, L=16u for matching
 xmn0c ng iref n0 vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, vgs below the unit's
 
+* The reference gate node sits on 3 MOhm and five cascode gates, so steering edges kick it through
+* their drains. The decoupling keeps it still.
+xciref iref vss cap_cmim w=36.5u l=36.5u $ 2 pF
+
 * copy to the source reference
 xmn1 n1 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
 xmn1c isrc iref n1 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
