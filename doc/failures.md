@@ -33,7 +33,7 @@ Each failure met while building the channel, with its cause and the fix. Figures
 
 ## Whole channel
 
-- **Time step too small at clock edges.** Whole-channel runs stopped at the start of a clock edge with a 1.25e-18 s step, often with the reference node iref named as the trouble, at 52 us, 600 us or 978 us depending on the options. Two causes were found and mended. Zero-delay outputs of d_cosim landed a fraction of a picosecond off ngspice's time, so the logic's outputs now leave 1 ns after their inputs (rtl/conversion_cosim.sv). The reference gate node sat on 3 MOhm and five cascode gates, whose drains kick it at each steering edge, so it now has 2 pF of cap_cmim in the bias block. A relative tolerance of 1e-3, a smaller charge tolerance, a shunt resistance on every node and trapezoidal integration were tried and did not cure it.
+- **Time step too small at clock edges.** Whole-channel runs stopped at the start of a clock edge with a 1.25e-18 s step, often with the reference node iref named as the trouble, at 52 us, 600 us or 978 us depending on the options. Two suspected causes were changed. Zero-delay outputs of d_cosim landed a fraction of a picosecond off ngspice's time, so the logic's outputs now leave 1 ns after their inputs (rtl/conversion_cosim.sv). The reference gate node sat on 3 MOhm and five cascode gates, whose drains kick it at each steering edge, so it now has 2 pF of cap_cmim in the bias block. Whether these cure it at every corner is shown by the signoff run, not by a separate test. A relative tolerance of 1e-3, a smaller charge tolerance, a shunt resistance on every node and trapezoidal integration were tried and did not cure it.
 - **A whole-channel run is far slower than its 2 CPU-minute budget.** The first real run took over 19 CPU-minutes for half the window. The branch stacks were merged (80 devices fewer), the output step was raised from 20 ns to 1 us, and KLU was chosen, which took a 40 us slice at the slow corner from 92 s to 57 s. Each clock edge still costs 150 to 390 time points, because the comparator, the shifters and the steering latches switch in chains of sub-nanosecond stages, and a whole real run takes about 20 CPU-minutes at tt.
 
 ## Benches and flow
