@@ -19,37 +19,37 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt with IREF 100 nA and 100.5 nA prints the raw and corrected counts (see the results table in README.md).
+     - real bench at tt prints both counts. With IREF 100 nA: raw 60, corrected 60.02 (signoff run). With IREF 100.5 nA, from an earlier build before the bias decoupling and the 1 ns logic delay: raw 60, corrected 61.11. The raw count did not move while the corrected count moved by 1.1, more than the 0.3 that 0.5% explains, so the corrected figure carries about one count of charge error. Not rerun with the final build.
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
      - The decision is registered in the capacitor's frame with the phi sampled at the strobe, the steering is formed from the live phi, and the window opens on a rising phi edge.
-     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at tt and 70 C on transistors gives a raw count of 0; a sweep of the release phase on transistors was not run.
+     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at 70 C on transistors reads 0 at tt but -8 at slow, whose cause is not found yet; a sweep of the release phase on transistors was not run.
    * - R3
      - The electrode current flowed through the vcm divider, which moved vcm by 40 to 115 mV and X with it.
      - serious
      - vcm is a reference that carries no signal current. The benches drive the working electrode from a source that senses vcm and returns to vss.
-     - excursion bench prints vcm_peak_mv, the peak of v(vcm) - avdd/2 (README.md).
+     - excursion bench: vcm moves 5.8, 3.3 and 8.7 mV at tt, slow and fast (signoff run, schematic).
    * - R4
      - The unused source or sink current had no return, so the coarse branches' common node swung to a rail at each steering change.
      - serious
      - The bias block has a dump follower of vcm that sinks and sources 100 nA.
-     - excursion bench prints dump_peak_mv, the peak of v(dump) - v(vcm) (README.md).
+     - excursion bench: the dump sits up to 59, 42 and 73 mV from vcm at tt, slow and fast (signoff run, schematic), over the 50 mV budget at tt and fast; listed as pending.
    * - R5
      - The stability bench had no DC operating point, so the AC sweep linearised a saturated OTA.
      - serious
      - A bench-only 1 MOhm rhigh from out to X sets the operating point, source and sink are both steered to X, and the bench prints the operating point.
-     - stability bench prints out_op_mv and x_op_mv at every corner, within 1 mV of vcmf at tt (README.md).
+     - stability bench with source and sink both on X: out within 0.7 mV and X within 0.05 mV of vcmf at every corner (signoff run, schematic).
    * - R6
      - CI time did not close at 3 CPU-minutes a whole-channel run, and a 10 ns dead time from kit delay cells needed about 600 devices.
      - serious
      - The dead time is made in the switch drivers by an RC turn-on. A whole-channel run must stay under 2 CPU-minutes at the slow corner.
-     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU, and a whole real run at tt about 20 CPU-minutes. The budget of 2 CPU-minutes stays open on the pending list.
+     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4), a whole real run at tt about 20 CPU-minutes, and the spec check of signoff run 3528 s on 8 cores. Listed as pending.
    * - R7
      - The CE budget left out the dead time and the bottom-plate load of C_int, and the excursion bench left the phase of phi open.
      - serious
      - Dead time of 10 to 30 ns, estimated plate loads in the integrator, and phi edges on the current peaks in the excursion bench.
-     - excursion bench at the slow corner, with the estimated plate loads and the 10 to 30 ns dead time (README.md).
+     - excursion bench with the estimated plate loads and a dead time of 12.4 to 25.8 ns: 9.3 mV at slow, 12.0 at tt, 14.7 at fast (signoff run, schematic).
    * - R8
      - nsel 6 and 7 gave N = 16384 and 32768, past the 14-bit count.
      - minor
@@ -74,12 +74,12 @@ was eased for any of them.
      - The range ratio rests on the matching of the ten branches, but its bench ran without mismatch and gave 10 by construction.
      - serious
      - The ranges bench also runs 20 fixed-seed mismatch samples under the project row range_ratio_mismatch, and the branches are long devices in strong inversion.
-     - Row range_ratio_mismatch, 20 samples at tt (README.md).
+     - Row range_ratio_mismatch, 20 samples at tt: 9.844 to 10.107 (signoff run, schematic).
    * - S2
      - The up-shifters were never run with avdd high and dvdd low, where a ratioed shifter may not flip or may let phi1 overlap phi2.
      - serious
      - The dead-time and comparator rows run every pairing of avdd 2.7 and 3.6 V with dvdd 1.08 and 1.32 V at every corner.
-     - Rows dead_time_min, dead_time_max and comparator_delay at every corner and rail pairing: dead time 12.4 to 25.8 ns, comparator delay at most 17.5 ns (signoff sim, schematic).
+     - Rows dead_time_min, dead_time_max and comparator_delay at every corner and rail pairing: dead time 12.4 to 25.8 ns, comparator delay at most 17.5 ns (signoff run, schematic).
    * - S3
      - Sixteen settle cycles are too few on the 10 nA range with a large comparator offset and a quadrature current, which gives a count near 8 (4.9% FS).
      - serious
@@ -94,7 +94,7 @@ was eased for any of them.
      - The stability bench could use the 100 nA electrode, which flatters the phase margin by about 18 degrees.
      - serious
      - The stability bench runs the 100 nA electrode, the 10 nA electrode and no electrode, and reports the lowest margin.
-     - stability bench with the real comparator and source_sink loads: lowest margin 76.8 deg at tt, from the open case (pm_open_deg); 93.7 and 78.4 deg with the two electrodes.
+     - stability bench with the real comparator and source_sink loads: lowest margin 76.8, 77.2 and 76.2 deg at tt, slow and fast (signoff run), from the case with no electrode; 93.7 and 78.4 deg with the two electrodes at tt (signoff sim).
    * - S6
      - The excursion bench reversed the bridge at 71% of the current peak.
      - minor
