@@ -48,7 +48,7 @@ Every figure below comes from the schematic (no block is drawn yet) in one `sign
 
 Other figures of the same run:
 - The OTA gm is 36.4, 39.7 and 31.6 uS and its operating point lies within 0.7 mV of vcmf (stability bench).
-- The vcm excursion is 5.8, 3.3 and 8.7 mV and the dump sits up to 59, 42 and 73 mV from vcm (excursion bench), the last two over the plan's 50 mV.
+- The vcm excursion is 5.8, 3.3 and 8.7 mV and the dump sits up to 59, 42 and 73 mV from vcm (excursion bench), so the tt and fast figures are over the plan's 50 mV.
 - The ranges bench gives full scales of 99.94 nA (source) and 99.78 nA (sink) at tt.
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.

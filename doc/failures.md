@@ -35,7 +35,6 @@ Each failure met while building the channel, with its cause and the fix. Figures
 
 - **Time step too small at clock edges.** Whole-channel runs stopped at the start of a clock edge with a 1.25e-18 s step, often with the reference node iref named as the trouble, at 52 us, 600 us or 978 us depending on the options. Two suspected causes were changed. Zero-delay outputs of d_cosim landed a fraction of a picosecond off ngspice's time, so the logic's outputs now leave 1 ns after their inputs (rtl/conversion_cosim.sv). The reference gate node sat on 3 MOhm and five cascode gates, whose drains kick it at each steering edge, so it now has 2 pF of cap_cmim in the bias block. Whether these cure it at every corner is shown by the signoff run, not by a separate test. A relative tolerance of 1e-3, a smaller charge tolerance, a shunt resistance on every node and trapezoidal integration were tried and did not cure it.
 - **A whole-channel run is far slower than its 2 CPU-minute budget.** The first real run took over 19 CPU-minutes for half the window. The branch stacks were merged (80 devices fewer), the output step was raised from 20 ns to 1 us, and KLU was chosen, which took a 40 us slice at the slow corner from 92 s to 57 s. Each clock edge still costs 150 to 390 time points, because the comparator, the shifters and the steering latches switch in chains of sub-nanosecond stages, and a whole real run takes about 20 CPU-minutes at tt.
-
 - **Zero count of -8 at the slow corner and 70 C.** The zero bench on the 10 nA range reads a raw count of -8 (4.91 %FS), about -4.5 counts after the residue correction, against 0 at tt (signoff run, schematic). The cause is not found yet and the row stays pending. Charge that changes sign with the bridge, such as injection at each phi edge, is the first suspect, because chopping does not remove it.
 - **Operating point through the transient fallback.** At the operating point the logic's reset output is still low, so the OTA has no DC feedback and its output rails; ngspice then finds the point by its transient fallback, and at fast and 70 C the zero bench fails there. The reset switch closes within the first clock cycle of every run that starts.
 
