@@ -1,8 +1,8 @@
 BUILD := build
 
-.PHONY: all rtl tables test signoff clean
+.PHONY: all rtl osdi tables test signoff clean
 
-all: rtl
+all: rtl osdi
 
 # RTL FOR D_COSIM
 rtl: $(BUILD)/rtl/conversion.vvp
@@ -11,15 +11,22 @@ $(BUILD)/rtl/conversion.vvp: rtl/conversion_cosim.sv rtl/conversion.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# BENCH MODELS
+osdi: $(BUILD)/osdi/edge_guard.osdi
+
+$(BUILD)/osdi/edge_guard.osdi: benches/edge_guard.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # SIZING TABLES
 tables:
 	python3 sizing/gmid.py
 
 # CHECKS
-test: rtl
+test: rtl osdi
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl osdi
 	signoff run signoff/jinloq.toml
 
 clean:

@@ -19,12 +19,12 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt prints both counts. With IREF 100 nA: raw 60, corrected 60.02 (signoff run). With IREF 100.5 nA, from an earlier build before the bias decoupling and the 1 ns logic delay: raw 60, corrected 61.11. The raw count did not move while the corrected count moved by 1.1, more than the 0.3 that 0.5% explains, so the corrected figure carries about one count of charge error. Not rerun with the final build.
+     - real bench at tt prints both counts (signoff sim, schematic, final build). With IREF 100 nA: raw 58, corrected 56.34. With IREF 100.5 nA: raw 56, corrected 55.73. The corrected count moved by 0.61 against the 0.29 that 0.5% explains, so about 0.3 count of charge error remains in the corrected figure.
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
      - The decision is registered in the capacitor's frame with the phi sampled at the strobe, the steering is formed from the live phi, and the window opens on a rising phi edge.
-     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at 70 C on transistors reads 0 at tt but -8 at slow, whose cause is not found yet; a sweep of the release phase on transistors was not run.
+     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at 70 C on transistors reads a raw count of 0 at slow and at fast (signoff sim, schematic), where the earlier build read -8 at slow and failed its operating point at fast; a sweep of the release phase on transistors was not run.
    * - R3
      - The electrode current flowed through the vcm divider, which moved vcm by 40 to 115 mV and X with it.
      - serious
@@ -44,7 +44,7 @@ was eased for any of them.
      - CI time did not close at 3 CPU-minutes a whole-channel run, and a 10 ns dead time from kit delay cells needed about 600 devices.
      - serious
      - The dead time is made in the switch drivers by an RC turn-on. A whole-channel run must stay under 2 CPU-minutes at the slow corner.
-     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4), a whole real run at tt about 20 CPU-minutes, and the spec check of signoff run 3528 s on 8 cores. Listed as pending.
+     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4). A whole real run took 31 CPU-minutes at each corner with seven runs side by side on 8 cores (signoff sim, with the clock-edge guard). Listed as pending.
    * - R7
      - The CE budget left out the dead time and the bottom-plate load of C_int, and the excursion bench left the phase of phi open.
      - serious

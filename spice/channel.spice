@@ -35,7 +35,9 @@ abridge_out [d_reset_int d_up d_dn d_rng d_done d_count13 d_count12 d_count11 d_
 .model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.5n t_fall=0.5n
 
 * The logic's outputs reach the analog blocks through kit buffers, as after synthesis.
-xbuffer_reset reset_int reset_int_a dvdd vss sg13g2_buf_1
+* The reset switch also closes straight from rst_n, so C_int is shorted whenever rst_n is low,
+* before the logic has seen a clock edge and at the operating point.
+xreset_gate reset_int reset_int_a rst_n dvdd vss sg13g2_nand2b_1
 xbuffer_up up up_a dvdd vss sg13g2_buf_1
 xbuffer_dn dn dn_a dvdd vss sg13g2_buf_1
 xbuffer_rng rng rng_a dvdd vss sg13g2_buf_1
