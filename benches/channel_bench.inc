@@ -20,16 +20,19 @@ ciref iref 0 1p
 * Each comes through 1 kOhm with 5 ns edges. phi moves 10 ns after the clock edge, as from a stimulus generator.
 vclk clk_source 0 pulse(0 {dvdd} {tedge} 5n 5n {period/2-5n} {period})
 rclk clk_source clk 1k
+vphi phi_source 0 pulse({dvdd} 0 {tedge + 22*period + phi_delay} 5n 5n {64*period-5n} {128*period})
+rphi phi_source phi 1k
 
 * ngspice can land on a clock corner through an XSPICE temporary breakpoint without marking it as a
 * breakpoint, and the pulse source then schedules no further corner. The next step leaps the 5 ns
 * ramp, Newton diverges, and the retries start from the diverged iterate of the PSP devices, so the
-* run stops with a time step too small. The guard bounds the step to 0.5 ns for 20 ns after every
-* clock edge, which also covers the phi edges 10 ns after the rising ones.
-nguard clk edge_guard_clock
-.model edge_guard_clock edge_guard first={tedge} spacing={period/2} after=20n step=0.5n
-vphi phi_source 0 pulse({dvdd} 0 {tedge + 22*period + phi_delay} 5n 5n {64*period-5n} {128*period})
-rphi phi_source phi 1k
+* run stops with a time step too small. The guards bound the step to 0.5 ns for 20 ns after every
+* clock and phi edge, which covers the logic outputs and the steering that follow the edge.
+nguard_clk clk edge_guard_clk
+nguard_phi phi edge_guard_phi
+.model edge_guard_clk edge_guard first={tedge} spacing={period/2} after=20n step=0.5n
+.model edge_guard_phi edge_guard first={tedge + 22*period + phi_delay} spacing={64*period} after=20n step=0.5n
+
 vrst rst_source 0 pwl(0 0 {tedge + 5.5*period} 0 {tedge + 5.5*period + 5n} {dvdd})
 rrst rst_source rst_n 1k
 vrange range_source 0 {range_bit*dvdd}

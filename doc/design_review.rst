@@ -24,17 +24,17 @@ was eased for any of them.
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
      - The decision is registered in the capacitor's frame with the phi sampled at the strobe, the steering is formed from the live phi, and the window opens on a rising phi edge.
-     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at 70 C on transistors reads a raw count of 0 at slow and at fast (signoff sim, schematic), where the earlier build read -8 at slow and failed its operating point at fast; a sweep of the release phase on transistors was not run.
+     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at 70 C on transistors reads a raw count of 0 at tt, slow and fast, with corrected counts of -0.02, 2.04 and -0.10 (signoff sim of this build, schematic), where the earlier build read -8 at slow and failed its operating point at fast; a sweep of the release phase on transistors was not run.
    * - R3
      - The electrode current flowed through the vcm divider, which moved vcm by 40 to 115 mV and X with it.
      - serious
      - vcm is a reference that carries no signal current. The benches drive the working electrode from a source that senses vcm and returns to vss.
-     - excursion bench: vcm moves 5.8, 3.3 and 8.7 mV at tt, slow and fast (signoff run, schematic).
+     - excursion bench: vcm moves 5.8, 3.3 and 8.7 mV at tt, slow and fast (signoff sim of this build, schematic).
    * - R4
      - The unused source or sink current had no return, so the coarse branches' common node swung to a rail at each steering change.
      - serious
      - The bias block has a dump follower of vcm that sinks and sources 100 nA.
-     - excursion bench: the dump sits up to 59, 42 and 73 mV from vcm at tt, slow and fast (signoff run, schematic), over the 50 mV budget at tt and fast; listed as pending.
+     - excursion bench: the dump sits up to 59, 42 and 73 mV from vcm at tt, slow and fast (signoff sim of this build, schematic), over the 50 mV budget at tt and fast; listed as pending.
    * - R5
      - The stability bench had no DC operating point, so the AC sweep linearised a saturated OTA.
      - serious
@@ -44,12 +44,12 @@ was eased for any of them.
      - CI time did not close at 3 CPU-minutes a whole-channel run, and a 10 ns dead time from kit delay cells needed about 600 devices.
      - serious
      - The dead time is made in the switch drivers by an RC turn-on. A whole-channel run must stay under 2 CPU-minutes at the slow corner.
-     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4). A whole real run took 31 CPU-minutes at each corner with seven runs side by side on 8 cores (signoff sim, with the clock-edge guard). Listed as pending.
+     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4). A whole real run took 31 to 34 minutes at each corner with seven runs side by side on 8 cores, and 23 to 25 minutes with xtrtol 3 in place of the trtol 1 that ngspice forces on decks with XSPICE devices; the corrected counts at tt, slow and fast moved by at most 0.001 count between the two (signoff sim, schematic, with the clock-edge guards). Listed as pending.
    * - R7
      - The CE budget left out the dead time and the bottom-plate load of C_int, and the excursion bench left the phase of phi open.
      - serious
      - Dead time of 10 to 30 ns, estimated plate loads in the integrator, and phi edges on the current peaks in the excursion bench.
-     - excursion bench with the estimated plate loads and a dead time of 12.4 to 25.8 ns: 9.3 mV at slow, 12.0 at tt, 14.7 at fast (signoff run, schematic).
+     - excursion bench with the estimated plate loads and a dead time of 12.4 to 25.8 ns: 8.5 mV at slow, 11.9 at tt, 14.6 at fast (signoff sim of this build, schematic).
    * - R8
      - nsel 6 and 7 gave N = 16384 and 32768, past the 14-bit count.
      - minor

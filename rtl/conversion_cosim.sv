@@ -8,8 +8,7 @@ module conversion_cosim (
 
     wire [18:0] results;
 
-    // Outputs leave 1 ns after the inputs that caused them, as from a cell. A zero-delay event from
-    // d_cosim lands a fraction of a picosecond off ngspice's time and stalls its time step.
+    // Outputs leave 1 ns after the inputs that caused them, as from a cell.
     assign #1 outputs = results;
 
     conversion control (
