@@ -19,7 +19,7 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt prints both counts (signoff sim, schematic, final build). With IREF 100 nA: raw 58, corrected 56.34. With IREF 100.5 nA: raw 56, corrected 55.73. The corrected count moved by 0.61 against the 0.29 that 0.5% explains, so about 0.3 count of charge error remains in the corrected figure.
+     - real bench at tt prints both counts (signoff sim, schematic, this build with the clock guard alone and trtol 1; not rerun with the phi guard and xtrtol 3). With IREF 100 nA: raw 58, corrected 56.34. With IREF 100.5 nA: raw 56, corrected 55.73. The corrected count moved by 0.61 against the 0.29 that 0.5% explains, so about 0.3 count of charge error remains in the corrected figure.
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious

@@ -21,7 +21,9 @@ wrdata {out} v(clk)
 """
 
 
-def time_points(tmp_path):
+@pytest.fixture(scope="module")
+def times(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("guard")
     if not os.path.exists(GUARD):
         pytest.fail("build/osdi/edge_guard.osdi is missing; run make osdi")
     out = tmp_path / "points.txt"
@@ -32,8 +34,7 @@ def time_points(tmp_path):
     return [float(line.split()[0]) for line in out.read_text().splitlines()]
 
 
-def test_steps_stay_short_after_every_edge(tmp_path):
-    times = time_points(tmp_path)
+def test_steps_stay_short_after_every_edge(times):
     edges = [1e-6 + k * 1.953125e-6 for k in range(6)]
     for edge in edges:
         assert min(abs(t - edge) for t in times) < 1e-15, f"no time point on the edge at {edge}"
@@ -43,7 +44,6 @@ def test_steps_stay_short_after_every_edge(tmp_path):
         assert max(steps) <= 0.5e-9 * 1.001
 
 
-def test_steps_are_long_between_edges(tmp_path):
-    times = time_points(tmp_path)
+def test_steps_are_long_between_edges(times):
     quiet = [t for t in times if 1.2e-6 <= t <= 2.9e-6]
     assert len(quiet) < 40
