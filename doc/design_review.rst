@@ -44,7 +44,7 @@ was eased for any of them.
      - CI time did not close at 3 CPU-minutes a whole-channel run, and a 10 ns dead time from kit delay cells needed about 600 devices.
      - serious
      - The dead time is made in the switch drivers by an RC turn-on. A whole-channel run must stay under 2 CPU-minutes at the slow corner.
-     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4). A whole real run took 31 to 34 minutes at each corner with seven runs side by side on 8 cores, and 23 to 25 minutes with xtrtol 3 in place of the trtol 1 that ngspice forces on decks with XSPICE devices; the corrected counts at tt, slow and fast moved by at most 0.001 count between the two (signoff sim, schematic, with the clock-edge guards). The whole signoff run of this build on a clean clone took 6101 s on 8 cores, 6093 s of it in the specification rows. Listed as pending.
+     - Not met. A 40 us slice of the real deck at the slow corner took 57 s of CPU (KLU, reltol 1e-4). A whole real run took 31 to 34 minutes at each corner with seven runs side by side on 8 cores, and 23 to 25 minutes with xtrtol 3 in place of the trtol 1 that ngspice forces on decks with XSPICE devices; the corrected counts at tt, slow and fast moved by at most 0.001 count between the two (signoff sim, schematic, with the clock-edge guards). The whole signoff run of this build on a clean clone took 6050 s on 8 cores, 6039 s of it in the specification rows. Listed as pending.
    * - R7
      - The CE budget left out the dead time and the bottom-plate load of C_int, and the excursion bench left the phase of phi open.
      - serious

@@ -28,7 +28,7 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C. The whole-channel figures come from `signoff sim` runs of this build, one bench at one corner each; the block rows marked "earlier signoff run" come from the whole `signoff run` of the first cut on a clean clone, whose blocks and block benches are unchanged since. The whole signoff run of this build on a clean clone ended in 6101 s on 8 cores with a figure for every row but zero_sigma, where 3 of the 20 mismatch samples stop (doc/failures.md).
+Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole signoff run of this build on a clean clone, which took 6050 s on 8 cores. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -36,21 +36,21 @@ Every figure below comes from the schematic (no block is drawn yet), with the lo
 | conversion_typical (%FS) | 4 | 0.22 | | |
 | quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.25 (count -58, corrected -59.66, ideal -57.59) | 0.25 (count -58, corrected -57.95) | 0.98 (count -56, corrected -55.78) |
 | zero_offset, raw count (%FS) | 2 | 0 (count 0, corrected -0.02) | 0 (count 0, corrected 2.04) | 0 (count 0, corrected -0.10) |
-| zero_sigma, 20 samples at tt (%FS) | 1.5 | no figure, 3 of 20 samples stop (signoff run of this build) | | |
-| range_ratio (earlier signoff run) | 9.7 to 10.3 | 10.000 | 10.000 | 10.000 |
-| range_ratio_mismatch, 20 samples at tt (earlier signoff run) | 9.7 to 10.3 | 9.844 to 10.107 | | |
+| zero_sigma, 20 samples at tt (%FS) | 1.5 | no figure, 3 of 20 samples stop (the 17 others give 0.56) | | |
+| range_ratio | 9.7 to 10.3 | 10.000 | 10.000 | 10.000 |
+| range_ratio_mismatch, 20 samples at tt | 9.7 to 10.3 | 9.844 to 10.107 | | |
 | ce_excursion, 100 nA, phi edges on the current peaks (mV) | 20 | 11.9 | 8.5 | 14.6 |
-| phase_margin, lowest of three electrode cases (deg, earlier signoff run) | 55 | 76.8 | 77.2 | 76.2 |
-| startup (us, earlier signoff run) | 100 | 65.8 | 84.1 | 50.0 |
+| phase_margin, lowest of three electrode cases (deg) | 55 | 76.8 | 77.2 | 76.2 |
+| startup (us) | 100 | 65.8 | 84.1 | 50.0 |
 | supply_current, iref included (uA) | 12 | 5.74 | | |
-| dead_time_min and dead_time_max, both rails at both ends (ns, earlier signoff run) | 10 to 30 | 16.1 to 19.6 | 20.6 to 25.8 | 12.4 to 14.7 |
-| comparator_delay, both rails at both ends (ns, earlier signoff run) | 300 | 11.8 to 16.4 | 12.2 to 17.5 | 11.9 to 16.2 |
+| dead_time_min and dead_time_max, both rails at both ends (ns) | 10 to 30 | 16.1 to 19.6 | 20.6 to 25.8 | 12.4 to 14.7 |
+| comparator_delay, both rails at both ends (ns) | 300 | 11.8 to 16.4 | 12.2 to 17.5 | 11.9 to 16.2 |
 
 Other figures:
-- The OTA gm is 36.4, 39.7 and 31.6 uS and its operating point lies within 0.7 mV of vcmf (stability bench, earlier signoff run).
-- The vcm excursion is 5.8, 3.3 and 8.7 mV and the dump sits up to 59, 42 and 73 mV from vcm at tt, slow and fast (excursion bench, this build), so the tt and fast figures are over the plan's 50 mV.
-- The ranges bench gives full scales of 99.94 nA (source) and 99.78 nA (sink) at tt (earlier signoff run).
-- A whole-channel run takes 23 to 25 minutes of one core with eight runs side by side, and the whole signoff run 6101 s on 8 cores (clean clone, this build).
+- The OTA gm is 36.4, 39.7 and 31.6 uS and its operating point lies within 0.7 mV of vcmf (stability bench).
+- The vcm excursion is 5.8, 3.3 and 8.7 mV and the dump sits up to 59, 42 and 73 mV from vcm at tt, slow and fast (excursion bench), so the tt and fast figures are over the plan's 50 mV.
+- The ranges bench gives full scales of 99.94 nA (source) and 99.78 nA (sink) at tt.
+- A whole-channel run takes 23 to 25 minutes of one core with eight runs side by side, and the specification rows of the whole signoff run 6039 s on 8 cores (6093 s in an earlier run of the same decks).
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
 
