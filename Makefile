@@ -1,6 +1,6 @@
 BUILD := build
 
-.PHONY: all rtl osdi tables test signoff clean
+.PHONY: all rtl osdi tables test signoff robustness clean
 
 all: rtl osdi
 
@@ -28,6 +28,10 @@ test: rtl osdi
 
 signoff: rtl osdi
 	signoff run signoff/jinloq.toml
+
+# RECORDS OUTSIDE CI
+robustness: rtl osdi
+	python3 benches/robustness.py
 
 clean:
 	rm -rf $(BUILD)

@@ -16,9 +16,9 @@ module conversion (
     output logic [13:0] count
 );
 
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 32;
 
-    typedef enum logic [2:0] {SETTLE, WAIT_FALL, WAIT_RISE, WINDOW, FINISHED} state_t;
+    typedef enum logic [2:0] {SETTLE, WAIT_RISE, WINDOW, FINISHED} state_t;
 
     state_t      state;
     logic        phi_sample;    // phi at the comparator strobe
@@ -77,9 +77,8 @@ module conversion (
             case (state)
                 SETTLE: begin
                     settle_count <= settle_count + 5'd1;
-                    if (settle_count == SETTLE_CYCLES - 1) state <= WAIT_FALL;
+                    if (settle_count == SETTLE_CYCLES - 1) state <= WAIT_RISE;
                 end
-                WAIT_FALL: if (phi_last && !phi_sample) state <= WAIT_RISE;
                 WAIT_RISE: begin
                     if (!phi_last && phi_sample) begin
                         state       <= WINDOW;

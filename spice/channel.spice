@@ -31,7 +31,9 @@ abridge_out [d_reset_int d_up d_dn d_rng d_done d_count13 d_count12 d_count11 d_
 + d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
 + [reset_int_a up_a dn_a rng_a done count13 count12 count11 count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0] logic_out
-.model logic_in adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=0.5n fall_delay=0.5n
+* One threshold, as a CMOS input has. Between two thresholds the bridge gives an unknown state, and
+* Icarus takes 0 to x and x to 1 as two rising edges, so the logic would run at twice the clock.
+.model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=0.5n fall_delay=0.5n
 .model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.5n t_fall=0.5n
 
 * The logic's outputs reach the analog blocks through kit buffers, as after synthesis.

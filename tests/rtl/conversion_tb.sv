@@ -124,8 +124,8 @@ module conversion_tb;
             expected_length = select >= 6 ? 8192 : 256 << select;
             check(length == expected_length, $sformatf("nsel %0d window %0d cycles", select, length));
             check((window_open - phi_origin) % PHI_CYCLES == 0, "window opens on a rising phi edge");
-            check(window_open - (phi_origin + 5) >= 16 + PHI_CYCLES / 2,
-                  $sformatf("window after settle and a falling phi edge (%0d)", window_open));
+            check(window_open - (phi_origin + 5) >= 32,
+                  $sformatf("window after the settle cycles (%0d)", window_open));
             check(worst_residue <= 3.0, $sformatf("residue %f steps", worst_residue));
         end
 
@@ -143,9 +143,9 @@ module conversion_tb;
         check(result - ideal < 3.0 && ideal - result < 3.0, "count near -57.6 with comparator offset");
 
         // LARGE OFFSET WITH A QUADRATURE CURRENT
-        // 12.8 steps of comparator offset and 0.9 of full scale leading phi by 90 degrees, released 18 cycles
-        // before a rising phi edge, so the loop must settle in the extra half period.
-        convert(0.9, 90.0, 12.8, 3'd0, PHI_CYCLES - 18, result);
+        // 12.8 steps of comparator offset and 0.9 of full scale leading phi by 90 degrees, released 34 cycles
+        // before a rising phi edge, so the window opens right after the settle.
+        convert(0.9, 90.0, 12.8, 3'd0, PHI_CYCLES - 34, result);
         $display("quadrature with offset: count %0d ideal %f", result, ideal);
         check(result - ideal < 3.0 && ideal - result < 3.0, "settled before the window with offset");
 

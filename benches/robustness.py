@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "robustness"
+RECORD = ROOT / "doc" / "robustness.md"
+
+CORNERS = ("tt", "slow", "fast")
+LEADS = tuple(range(0, 360, 30))
+PHI = {"2 kHz": 128, "1 kHz": 256}
+WINDOW_CYCLES = 64
+ZERO_SAMPLES = 13  # covers samples 6, 7 and 12, which stopped in the zero_sigma run of build 807a98d
+PERIOD_US = 3.90625
+
+STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+ABORTED = re.compile(r"simulation\(s\) aborted|simulation interrupted", re.I)
+REACHED = re.compile(r"^count = -?\d+\s*$", re.M)
+TSTOP_US = 1.0 + (39 + WINDOW_CYCLES + 2) * PERIOD_US + 0.01
+
+
+# RUN RECORDS
+def end_time_us(log_text, target_us=TSTOP_US):
+    """Return (end time in us, reached) from the ngspice log of a variant deck."""
+    stop = STOP.search(log_text)
+    if stop:
+        return float(stop.group(1)) * 1e6, False
+    if ABORTED.search(log_text) or not REACHED.search(log_text):
+        raise ValueError("log has neither a time-step stop nor a finished count")
+    return target_us, True
+
+
+# VARIANT DECKS
+BENCH_ANCHORS = ("{64*period-5n} {128*period}", "spacing={64*period}",
+                 "omega={2*3.141592653589793*256k/128}", ".param window=256 ")
+
+
+def bench_text(bench_inc, phi_cycles):
+    missing = [anchor for anchor in BENCH_ANCHORS if anchor not in bench_inc]
+    if missing:
+        raise ValueError(f"channel_bench.inc no longer holds {missing}")
+    half = phi_cycles // 2
+    text = bench_inc.replace("{64*period-5n} {128*period}", f"{{{half}*period-5n}} {{{phi_cycles}*period}}")
+    text = text.replace("spacing={64*period}", f"spacing={{{half}*period}}")
+    text = text.replace("256k/128}", f"256k/{phi_cycles}}}")
+    return text.replace(".param window=256 ", f".param window={WINDOW_CYCLES} ")
+
+
+def deck_text(deck, include_name, lead_deg=None):
+    text = deck.replace(".include ../spice/", ".include ../../../spice/")
+    text = text.replace(".include channel_bench.inc", f".include {include_name}")
+    text = text.replace(".include count_control.inc", ".include ../../../benches/count_control.inc")
+    if lead_deg is not None:
+        text, count = re.subn(r"lead_deg=\S+", f"lead_deg={lead_deg}", text)
+        if count != 1:
+            raise ValueError("deck does not set lead_deg once")
+    return text
+
+
+def write_cases(corners):
+    benches = WORK / "benches"
+    benches.mkdir(parents=True, exist_ok=True)
+    bench_inc = (ROOT / "benches" / "channel_bench.inc").read_text()
+    cases = []
+    for label, phi_cycles in PHI.items():
+        include = benches / f"channel_bench_{phi_cycles}.inc"
+        include.write_text(bench_text(bench_inc, phi_cycles))
+        for lead in LEADS:
+            name = f"real_{phi_cycles}_{lead:03d}"
+            deck = deck_text((ROOT / "benches" / "real.sp").read_text(), include.name, lead)
+            (benches / f"{name}.sp").write_text(deck)
+            for corner in corners:
+                cases.append({"bench": name, "deck": "real", "corner": corner, "phi": label,
+                              "case": f"lead {lead} deg", "samples": None})
+    name = "zero_128"
+    deck = deck_text((ROOT / "benches" / "zero.sp").read_text(), "channel_bench_128.inc")
+    (benches / f"{name}.sp").write_text(deck)
+    for corner in corners:
+        cases.append({"bench": name, "deck": "zero", "corner": corner, "phi": "2 kHz",
+                      "case": "70 C, samples 0 to 12", "samples": ZERO_SAMPLES})
+    return cases
+
+
+def write_config(cases):
+    project = (ROOT / "signoff" / "jinloq.toml").read_text()
+    head = project.split("# WHOLE CHANNEL")[0]
+    lines = [head.rstrip(), ""]
+    for name in sorted({case["bench"] for case in cases}):
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "build/robustness/benches/{name}.sp"',
+                  "minutes = 60", ""]
+    config = WORK / "robustness.toml"
+    config.write_text("\n".join(lines))
+    return config
+
+
+# RUNS
+def run_case(config, case):
+    out = WORK / "runs" / f"{case['bench']}_{case['corner']}"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), case["bench"], "--corner", case["corner"],
+               "--out", str(out), "-j", "1"]
+    if case["samples"]:
+        command += ["--samples", str(case["samples"]), "--at", "temp=70"]
+    start = time.monotonic()
+    subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    seconds = time.monotonic() - start
+    results = []
+    logs = sorted((out / "spec" / case["bench"]).glob("*/run.log"))
+    if not logs:
+        return [dict(case, run="none", end_us=None, reached=False, seconds=seconds)]
+    for log in logs:
+        try:
+            end, reached = end_time_us(log.read_text(errors="replace"))
+        except ValueError:
+            end, reached = None, False
+        results.append(dict(case, run=log.parent.name, end_us=end, reached=reached, seconds=seconds))
+    return results
+
+
+def write_record(results, jobs):
+    build = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "rtl"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    reached = sum(1 for result in results if result["reached"])
+    lines = [
+        "# Robustness record",
+        "",
+        "Generated by benches/robustness.py (`make robustness`); do not edit by hand.",
+        "",
+        f"Build {build}{' with uncommitted circuit or bench changes' if dirty else ''}, schematic, "
+        f"{jobs} runs side by side. Each run goes {WINDOW_CYCLES} cycles into its window. "
+        f"{reached} of {len(results)} runs reached their end.",
+        "",
+        "| Deck | Corner | phi | Case | Run | End (us) | Target (us) | Reached | Wall time (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in sorted(results, key=lambda r: (r["deck"], CORNERS.index(r["corner"]), r["phi"], r["case"],
+                                                 r["run"])):
+        end = f"{result['end_us']:.3f}" if result["end_us"] is not None else "no log"
+        lines.append(f"| {result['deck']} | {result['corner']} | {result['phi']} | {result['case']} | "
+                     f"{result['run']} | {end} | {TSTOP_US:.3f} | "
+                     f"{'yes' if result['reached'] else 'no'} | {result['seconds']:.0f} |")
+    RECORD.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--decks", default="real,zero")
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args()
+    corners = [corner for corner in args.corners.split(",") if corner]
+    decks = set(args.decks.split(","))
+    cases = [case for case in write_cases(corners) if case["deck"] in decks]
+    config = write_config(cases)
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        for found in pool.map(lambda case: run_case(config, case), cases):
+            results += found
+    write_record(results, args.jobs)
+    return 0 if all(result["reached"] for result in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

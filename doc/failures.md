@@ -33,9 +33,21 @@ Each failure met while building the channel, with its cause and the fix. Figures
 
 ## Whole channel
 
+- **The logic ran at twice the clock.** The logic's input bridge had two thresholds (0.3 and 0.7 of dvdd), and between them XSPICE gives an unknown state. Icarus takes 0 to x and x to 1 as two rising edges, so each clock edge clocked the logic twice. Each cycle counted its decision twice, the settle lasted 8 cycles, and the 256-count window closed after 128 cycles, one period of phi. Over one whole period of a periodic input the doubled count equals the ideal count of two periods, so the real, quadrature and zero benches read plausible counts, and every whole-channel figure before this fix came from such runs. It showed in the count's progress in a real run at tt with the shorter sequence (next note), where the count stopped changing 128 cycles into the window and the corrected count read 61.96 against 57.65. The bridge now has one threshold at half of dvdd, as a CMOS input has. tests/test_cosim_bridge.py drives the logic through the channel's bridge with the benches' 5 ns edges and checks that ten cycles move the count by ten. With the old bridge it reads twenty and fails.
+- **A quarter of each run before the window.** The logic waited for a falling and then a rising edge of phi after its settle, so the benches ran 86 of their 344 cycles before the window. The window now opens on the first rising edge of phi after 32 settle cycles, and the benches start phi low with its first rising edge at edge 39, which makes a whole run 297 cycles. The Icarus test of the large offset (12.8 steps) with 0.9 of full scale in quadrature, released so that the window opens right after the settle, reads -2 against an ideal of 0 with 32 settle cycles, -4 with 24 and -8 with 16, so the settle is 32 cycles.
 - **Time step too small at clock edges.** Whole-channel runs stopped at the start of a rising clock edge with a 1.25e-18 s step, naming iref, membrane, clk or no node as the trouble. At the fast corner the real deck stopped at edge 15 and variants at edges 2, 10 and 13. Verilog-A probes that print node voltages at every Newton iteration showed the cause. With XSPICE events in the deck, ngspice can reach a corner of the clock's pulse source through its temporary event breakpoint without marking the point as a breakpoint, and the pulse source schedules its next corner only from a marked one. The end of the 5 ns ramp is then lost and the next step leaps the whole edge (5.29 ns at edge 15). Newton diverges across the comparator's switching (the sink's output node went to 37 V on the first iterate), and each smaller retry starts the PSP devices from the diverged iterate, not from the last accepted point, so none converges. Bench-only Verilog-A guards on the clock and phi nodes (benches/edge_guard.va) now bound the step to 0.5 ns for 20 ns after every clock and phi edge and end a step before an edge on the edge. Over seven stimulus phases at the fast corner, each run to 120 us, two of seven stopped before the guard and none with it, at 10 to 19% more CPU (variants of the real deck written by signoff sim, run by hand in ngspice, schematic). With the truncation tolerance loosened to trtol 7 (next note) a 6 ns window was too short, and the run stopped 8 ns after a clock edge, where the logic's outputs and the steering switch; with 20 ns windows it still stopped 10 ns after a phi edge, 587 us into the fast real run, so trtol stays at 3. Changes that only moved the stop were tried first: d_cosim and bridge delays, plain capacitors for the cap_cmim, MOS decoupling capacitors as cap_cmim, stacked branch devices, trapezoidal integration, Sparse instead of KLU, more Newton iterations and looser tolerances.
 - **Time step too small in three zero samples.** In the signoff run of this build on a clean clone, 3 of the 20 mismatch samples of the zero bench (tt, 70 C) stopped with a 1.25e-18 s step, samples 6, 7 and 12 at 477.571, 1129.92 and 438.509 us, each 8 to 14 ns after a rising clock edge, where the steering follows the new decision. The step there was already held to 0.5 ns by the edge guard, so this is a second path. The real deck with reltol 1e-3 stops with the same signature (8 ns after a rising edge, trouble at iref) within 200 us, and Verilog-A probes on that deck showed the cause there. Sample 6 itself was not probed. While one steering pair of the source or sink is in its break-before-make gap, the branch output node has only the branch device and two switches turning over, and the Newton iterates of the branch common nodes (pc and nc) swing between about 1 V and plus or minus 15 V in a two-cycle. The step is cut, the retry starts the PSP devices from that iterate, and within a few iterations every node is NaN, which no smaller step undoes. Each of these only moved the stop or kept it: cshunt of 1e-17 and 1e-16 F, 0.2 and 1 pF on pc and nc, and a guard step of 0.2 ns on the real deck at reltol 1e-3, and itl4 50 on sample 6 of the zero deck (decks written by signoff sim, run by hand in ngspice). A guard step of 0.1 ns took both decks to their end (sample 6 in 2211 s of CPU, where a real run with the 0.5 ns step took 1778 s under the same load), but two runs are no robustness sweep, so it is not taken yet and zero_sigma stays pending.
+- **The same stop under other settings and circuits.** Runs stop 7 to 11 ns after a rising clock edge whenever the step through the steering change may grow. Probes on every node of the real deck at tt with reltol 1e-3 showed one Newton iteration taking the source branch node pc from its working point to 12.7 V, after which the point was accepted and the next steps ran to NaN. Each of these was tried on decks that stop this way (written by signoff sim, run by hand in ngspice, schematic), and none cured it:
+  - make-before-break steering gates (NOR pairs for the source, NAND pairs for the sink): the tt deck at reltol 1e-3 stopped at 43.98 us instead of 51.79 us, and the slow deck at reltol 1e-3 ran past its 67.42 us stop to the 100 us asked for;
+  - avdd inverters after the up and dn shifters, so that the steering gates see sharp edges: with reltol 3e-4 and xtrtol 7 the decks stopped at 32.26 us (tt) and 102.57 us (slow);
+  - ideal resistors for every rppd and rhigh: the stops moved to 55.70, 86.96 and 67.42 us;
+  - ideal capacitors for every cap_cmim: the same stop;
+  - the Sparse solver in place of KLU: the same stops;
+  - clock and phi from XSPICE oscillators through DAC bridges, which post their ramp ends as breakpoints, with no edge guard: stops at 30.3 to 34.2 us on falling edges, where the first step after the ramp start leapt the ramp.
+
+  The whole-channel decks keep reltol 1e-4, xtrtol 3 and the 0.5 ns guard.
 - **A whole-channel run is far slower than its 2 CPU-minute budget.** The first real run took over 19 CPU-minutes for half the window. The branch stacks were merged (80 devices fewer), the output step was raised from 20 ns to 1 us, and KLU was chosen, which took a 40 us slice at the slow corner from 92 s to 57 s. Each clock edge still costs 150 to 390 time points, because the comparator, the shifters and the steering latches switch in chains of sub-nanosecond stages, and a whole real run takes about 20 CPU-minutes at tt. With every run now reaching its end, one whole-channel run takes 31 to 34 minutes on one core while seven run side by side, which would put the signoff run over two hours on 8 cores. ngspice silently tightens the truncation tolerance trtol from 7 to 1 in any deck with XSPICE devices; `set xtrtol=3` in the signoff configuration brings a run to 23 to 25 minutes, and the corrected counts of the real deck at tt, slow and fast and of the zero deck at slow moved by at most 0.001 count against trtol 1 (signoff sim, schematic). The quadrature deck at fast moved by 0.24 count, between runs that also differ in the phi guard. trtol 7 was faster still but stopped the fast real run at a phi edge.
+- **A looser tolerance stops the runs.** On the first 100 us of the real deck at slow, with the 0.5 ns guard, reltol 3e-4 cut the CPU from 100 s to 75 s and xtrtol 7 from 100 s to 84 s. Whole real runs with both stopped at every corner, at 141.63 us (tt), 211.95 us (slow) and 71.32 us (fast), each about 9 ns after a rising clock edge (signoff sim with the settings changed, schematic), so neither is taken.
 - **Zero count of -8 at the slow corner and 70 C.** The zero bench on the 10 nA range read a raw count of -8 (4.91 %FS), about -4.5 counts after the residue correction, against 0 at tt (signoff run, schematic). With the reset switch closed at the operating point (next note) the same bench reads 0 at slow and at fast (signoff sim, schematic). The run no longer starts with the OTA railed and C_int charged, which is the likely cause; it was not isolated further.
 - **Operating point through the transient fallback.** At the operating point the logic's reset output was still low, so the OTA had no DC feedback and its output railed; ngspice then found the point by its transient fallback, and at fast and 70 C the zero bench failed there (singular matrix at an rhigh end node). The reset switch is now driven by reset_int or a low rst_n through a kit nand2b cell in spice/channel.spice, so C_int is shorted at the operating point and every whole-channel deck finds a DC operating point.
 
