@@ -14,6 +14,7 @@ rclk clk_source clk 1k
 * INPUTS
 * Both inputs see a 100 kOhm || 20 pF stand-in for the integrator output. Each step of in is
 * pre-emphasised for 1 us, so the 2 us time constant has settled exactly before the next decision.
+* The comparator's own input filter holds 0.25 pF of the 20 pF.
 vstep step mid pwl(
 + 0.0000u 0.5000m 2.3531u 0.5000m 2.3581u -2.0415m 3.3531u -2.0415m
 + 3.3581u -0.5000m 6.2594u -0.5000m 6.2644u 2.0415m 7.2594u 2.0415m
@@ -29,9 +30,9 @@ vstep step mid pwl(
 + 69.7644u 0.5000m
 + )
 rin step in_node 100k
-cin in_node 0 20p
+cin in_node 0 19.75p
 rref mid ref_node 100k
-cref ref_node 0 20p
+cref ref_node 0 19.75p
 vpin_in in_node in_pin dc 0 ac 1
 vpin_ref ref_node ref_pin dc 0
 

@@ -98,6 +98,11 @@ cgm_in gm_in x_g 1
 cgm_out out_g gm_out 1
 vgm_out gm_out 0 dc 0
 
+* OPERATING POINT
+* The loops close at DC only through the 1 MOhm resistors, and at tt gmin and source stepping
+* both fail from a zero start once the comparator has its input filters, so out and x start at vdd/2.
+.nodeset v(x_a)={vdd/2} v(x_b)={vdd/2} v(x_c)={vdd/2} v(out_a)={vdd/2} v(out_b)={vdd/2} v(out_c)={vdd/2}
+
 .control
 save v(x_a) v(x_b) v(x_c) v(out_a) v(out_b) v(out_c) v(drv_a) v(drv_b) v(drv_c) v(vcmf)
 + i(vz_a) i(vz_b) i(vz_c) i(vota_c) i(vgm_out)

@@ -64,6 +64,15 @@ def main():
     print(f"{'':12s} gate {cox * 1e15:.1f} fF/um2, so {cox * area * 1.0 * 1e15:.0f} fC of inversion charge "
           f"at 1 V overdrive (kickback)")
 
+    # INPUT FILTERS
+    # The gate charge comes from a local capacitor and reaches the integrator output through a
+    # resistor slower than the OTA. The capacitor stays small because a 300 mV step on the 2 us
+    # testbench stand-in must still settle to 0.5 mV at the next decision.
+    kick = 33e-15
+    filter_resistance, filter_capacitance = 400e3, 0.25e-12
+    print(f"{'input filter':12s} rhigh {filter_resistance / 1e3:.0f} kOhm, cap_cmim {filter_capacitance * 1e12:.2f} pF: "
+          f"{filter_resistance * filter_capacitance * 1e9:.0f} ns, {kick / filter_capacitance * 1e3:.0f} mV common-mode kick")
+
     # REGENERATION
     latch_length, latch_width = 1.0, 1.0
     node = 15e-15

@@ -1,4 +1,4 @@
-.subckt bias avdd vss iref vcm vcmf dump iota isrc isnk
+.subckt bias avdd vss iref vcm vcmf vcmref dump iota isrc isnk
 
 * NMOS REFERENCE MIRROR
 xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drains near 0.35 V
@@ -31,13 +31,23 @@ xmp1 isnk pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the sink referen
 xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the dump follower
 
 * COMMON-MODE DIVIDER
-xrtop avdd vcm vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.55 uA at 3.3 V
-xrbot vcm vss vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm
-xcvcm vcm vss cap_cmim w=44.7u l=44.7u $ 3 pF, 4.5 us with the 1.5 MOhm divider
+* Nothing that switches hangs on vcm, so the divider only has to hold its DC against the
+* electrode bias (1 nA gives 2 mV) and settle fast. The comparator has its own tap below.
+xrtop avdd vcm vss rhigh w=0.5u l=134.7u b=9 $ 4 MOhm, 0.38 uA at 3.3 V
+xrbot vcm vss vss rhigh w=0.5u l=134.7u b=9 $ 4 MOhm
+xcvcm vcm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 0.5 mV in 47 us at slow with the vcmf branch
 
 * OTA REFERENCE FILTER
-xrflt vcm vcmf vss rhigh w=0.5u l=202.3u b=19 $ 12 MOhm, eight times the divider, so vcm settles first
-xcvcmf vcmf vss cap_cmim w=22.4u l=22.4u $ 0.75 pF, 12 us with the resistor's own 0.4 pF
+xrflt vcm vcmf vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 1.5 us, keeps the OTA's gate kicks off vcm
+xcvcmf vcmf vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, small so vcmf trails vcm by little at start-up
+
+* COMPARATOR REFERENCE
+* The comparator's gate charge moves by about 33 fC between precharge and evaluation, so this
+* tap swings by about 28 mV peak to peak at the clock rate. The swing repeats in every cycle and
+* acts as a comparator offset, which the loop chops.
+xrreftop avdd vcmref vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm, 0.19 uA at 3.3 V
+xrrefbot vcmref vss vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm
+xcvcmref vcmref vss cap_cmim w=22.4u l=22.4u $ 0.75 pF, 0.5 mV in 69 us at slow
 
 * DUMP FOLLOWER
 * The follower pair returns its bias to a replica divider, not to vcm, because

@@ -14,10 +14,19 @@ xshift_p2 up upb avdd avdd sg13_hv_pmos w=0.3u l=2u ng=1 $ matched to shift_p1
 xevaldrv_n eval up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ drives tail and four precharge gates
 xevaldrv_p eval up avdd avdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ rising edge starts evaluation
 
+* INPUT FILTERS
+* The pair's gate charge moves by about 33 fC at each clock edge. Each input takes it from its own
+* 100 ns filter, so the integrator output and the reference tap see it slowly and the OTA keeps up.
+* The filters are equal, so their kicks cancel in the decision.
+xrfilter_in in in_filtered vss rhigh w=0.5u l=67.3u b=1 $ 400 kOhm, slower than the OTA recovers x
+xcfilter_in in_filtered vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, a larger one upsets the decision after a 300 mV overdrive
+xrfilter_ref ref ref_filtered vss rhigh w=0.5u l=67.3u b=1 $ matched to rfilter_in
+xcfilter_ref ref_filtered vss cap_cmim w=12.9u l=12.9u $ matched to cfilter_in
+
 * STRONGARM
 xtail tail eval vss vss sg13_hv_nmos w=0.4u l=8u ng=1 $ 5 uA at slow, sets the pair near gm/ID 11
-xin_p sidea in tail vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um2, offset sigma 3.5 mV
-xin_n sideb ref tail vss sg13_hv_nmos w=4u l=2u ng=1 $ matched to in_p
+xin_p sidea in_filtered tail vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um2, offset sigma 3.5 mV
+xin_n sideb ref_filtered tail vss sg13_hv_nmos w=4u l=2u ng=1 $ matched to in_p
 xlatch_na outa outb sidea vss sg13_hv_nmos w=1u l=1u ng=1 $ regeneration, tau under 1 ns at slow
 xlatch_nb outb outa sideb vss sg13_hv_nmos w=1u l=1u ng=1 $ matched to latch_na
 xlatch_pa outa outb avdd avdd sg13_hv_pmos w=1u l=1u ng=1 $ tau 1.2 ns at slow, L=1u for mismatch
