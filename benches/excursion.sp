@@ -5,7 +5,7 @@ Jinloq counter-electrode excursion, 100 nA at 2 kHz, phi edges on the current pe
 .param amp_mv=68.94 lead_deg=45 rs=100k rm=1meg cm=100p
 .include channel_bench.inc
 .model conversion_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conversion.vvp"]
-.param settled={tedge + 22*period} measured={tedge + 150*period}
+.param settled={tedge + first_edge*period} measured={tedge + (first_edge + 128)*period}
 
 * ELECTRODE BIAS
 * The working-electrode bias draws its 1 nA from vcm.
