@@ -29,10 +29,9 @@ def device(label, kind, length, gm_id, current, reason, fingers=1):
 
 def main():
     print("# MIRRORS")
-    device("nmos unit", "nmos", 16, 12, REFERENCE, "long for matching of the 100 nA copies")
+    device("nmos unit", "nmos", 40, 8.3, REFERENCE, "as long as start-up allows, for matching of the 100 nA copies")
     device("nmos cascode", "nmos", 4, 20, REFERENCE, "weak inversion keeps its vgs below the unit's")
-    device("nmos iota unit", "nmos", 16, 12, 5 * REFERENCE, "five unit fingers for the OTA, so width effects match",
-           fingers=5)
+    device("nmos iota unit", "nmos", 8, 8.3, 5 * REFERENCE, "the unit width at a fifth of its length for the OTA")
     device("nmos iota cascode", "nmos", 4, 20, 5 * REFERENCE, "as the unit cascode", fingers=5)
     device("pmos unit", "pmos", 8, 12, REFERENCE, "gm/gds above 2000, so no cascode is needed")
 

@@ -17,7 +17,7 @@ CORNERS = {
     "slow": {"mos": "mos_ss", "temp": 0},
     "fast": {"mos": "mos_ff", "temp": 70},
 }
-LENGTHS_UM = [0.45, 1, 2, 4, 8, 16]
+LENGTHS_UM = [0.45, 1, 2, 4, 8, 16, 40, 48, 80]
 WIDTH_UM = 10.0
 VDS = 0.8  # magnitude, near the headroom of a cascoded stack at 2.7 V
 COLUMNS = ["l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "vth"]

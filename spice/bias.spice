@@ -1,8 +1,11 @@
 .subckt bias avdd vss iref vcm vcmf dump iota isrc isnk
 
 * NMOS REFERENCE MIRROR
-xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drains near 0.35 V
-xmn0 n0 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, L=16u for matching
+* The units are as long as start-up allows, because the source and sink full scales rest on
+* these copies. Their gate charge and the 2 pF below are slewed by iref alone, and L=100u gave
+* 116 us to settle at the slow corner.
+xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drains near 0.4 V
+xmn0 n0 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ gm/ID 8, copies match to 0.7 to 0.9%
 xmn0c ng iref n0 vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, vgs below the unit's
 
 * The reference gate node sits on 3 MOhm and five cascode gates, so steering edges kick it through
@@ -10,22 +13,26 @@ xmn0c ng iref n0 vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, vgs below the unit'
 xciref iref vss cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * copy to the source reference
-xmn1 n1 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
+xmn1 n1 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
 xmn1c isrc iref n1 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 
 * copy to the integrator
-xmn2 n2 ng vss vss sg13_hv_nmos w=11u l=16u ng=5 $ five unit fingers, 0.5 uA
+* The OTA bias needs no matching, so its copy is the unit width at a fifth of the length,
+* trimmed to 7.8u for the short-channel shift, rather than five fingers that slow start-up.
+xmn2 n2 ng vss vss sg13_hv_nmos w=2u l=7.8u ng=1 $ 0.5 uA
 xmn2c iota iref n2 vss sg13_hv_nmos w=15u l=4u ng=5 $ five unit cascode fingers
 
 * copy to the pmos mirror
-xmn3 n3 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
+xmn3 n3 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
 xmn3c pg iref n3 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 
 * copy to the dump follower
-xmn4 n4 ng vss vss sg13_hv_nmos w=2.2u l=16u ng=1 $ unit
+xmn4 n4 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
 xmn4c fb iref n4 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 
 * PMOS MIRROR
+* Larger units would match better, but the dump copy then moves the dump offset at the slow
+* corner (22.3 to 22.5 mV at 6.6u/32u), so the units stay small.
 xmp0 pg pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm/gds near 4000 so no cascode
 xmp1 isnk pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the sink reference
 xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the dump follower

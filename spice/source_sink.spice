@@ -12,6 +12,9 @@ xmpout pc pg spout avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ as the reference
 * source branches
 * Long devices in strong inversion (gm/ID 7), because the range ratio rests on the split
 * and a 0.6% branch sigma needs 24 um2. The nine coarse branches are one device of nine fingers.
+* Branches of twice the width and length halve the split sigma, but their gates then take about
+* 20 us instead of 9 us to recover from a 0.3 V step on x, and the ranges bench's compliance
+* figure rose from 0.005% to 0.0185%.
 xmpbf pf isrc pc avdd sg13_hv_pmos w=0.5u l=48u ng=1 $ fine branch
 xmpbc pcs isrc pc avdd sg13_hv_pmos w=4.5u l=48u ng=9 $ nine coarse branches, one finger each
 
@@ -26,12 +29,12 @@ xmpcxd x gpcd x avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ half the x switch
 
 * SINK REFERENCE
 xrnref snref vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
-xmnref ng ng snref vss sg13_hv_nmos w=1.1u l=8u ng=1 $ gm/ID 12, gm R = 1.8
+xmnref ng ng snref vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, gm R = 1.8, four times the gate area for a 0.6% pair
 xrncas isnk ng vss rhigh w=0.5u l=151.6u b=9 $ 4.5 MOhm, lifts the branch gates so the output device keeps 0.3 V
 
 * SINK OUTPUT
 xrnout snout vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
-xmnout nc ng snout vss sg13_hv_nmos w=1.1u l=8u ng=1 $ as the reference
+xmnout nc ng snout vss sg13_hv_nmos w=2.2u l=16u ng=1 $ as the reference
 
 * sink branches
 * As the source branches, gm/ID 9, for a 1% branch sigma.
