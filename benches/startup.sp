@@ -31,6 +31,10 @@ rup up_drive up 1k
 rdn 0 dn 1k
 rrng 0 rng 1k
 
+* The bias nodes carry a few nA in the first microseconds of the ramp, so their charge is below the
+* default charge tolerance of 1e-14 C, and the step control loses them.
+.option chgtol=1e-16
+
 .control
 save i(viota) i(visrc) i(visnk) v(vcm) v(vcmf) v(vcmref) v(avdd)
 tran 100n 300u

@@ -83,8 +83,8 @@ was eased for any of them.
    * - S3
      - Sixteen settle cycles are too few on the 10 nA range with a large comparator offset and a quadrature current, which gives a count near 8 (4.9% FS).
      - serious
-     - After the 16 settle cycles the logic waits for a falling and then a rising edge of phi before the window opens.
-     - Icarus test with 12.8 steps of offset and 0.9 of full scale in quadrature, released 18 cycles before a rising phi edge: count 0 against an ideal of 0, and -8 with the old sequence. Not run on transistors.
+     - The settle lasts 32 cycles, and the window opens on the first rising phi edge after it.
+     - Icarus test with 12.8 steps of offset and 0.9 of full scale in quadrature, released 34 cycles before a rising phi edge, so that the window opens right after the settle: count -2 against an ideal of 0 (a raw count moves in steps of 2). The same case reads -4 with 24 settle cycles and -8 with 16. Not run on transistors.
    * - S4
      - The residue correction had the wrong sign for the counter's sense, so model agreement could pass on a 1.8% error.
      - serious
