@@ -100,3 +100,86 @@ was eased for any of them.
      - minor
      - phi lags the stimulus by 45 degrees in the excursion bench, so its edges fall on the current peaks.
      - benches/excursion.sp runs with lead_deg = 45.
+
+Review of the first whole channel
+=================================
+
+A second review read the first channel that converted at the typical corner, ran its decks, and then
+read the plan for its repair. V1 to V8 come from the runs and W1 to W5 from the reading of the repair
+plan. The figures below name the run that made them. Whole-channel figures before build 43d63bf came
+from a logic that the input bridge clocked twice a cycle (doc/failures.md), so none of them is quoted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - vcm was a square wave of 5.8 mV either way at the clock rate, because the comparator's reference hung on the divider node. The integrator output took a kick of 160 to 173 mV at each rising clock edge.
+     - serious
+     - The comparator takes its reference from its own tap, vcmref (2 x 8 MOhm rhigh, 0.75 pF). Each comparator input has an equal 400 kOhm, 0.25 pF filter. Nothing that switches hangs on vcm.
+     - Rows vcm_ripple (0.5 mV) and vcm_dc (20 mV) in the excursion bench, which draws 1 nA from vcm: CI_VCM. The kick on out is 4.4 to 5.0 mV at tt (hand runs of decks written by signoff sim, schematic). It is the same gate charge taken at one edge and returned at the next, so only the electrode charge drawn while x is displaced can enter the count, and phi chops that.
+   * - V2
+     - Whole-channel runs stopped with a time step too small at clock edges.
+     - serious
+     - Two causes were found. A pulse source loses its next corner when ngspice reaches a corner through an XSPICE breakpoint, and the guard on the clock and phi (benches/edge_guard.va) holds the step at 0.5 ns for 20 ns after each edge. About 9 ns after a rising edge, while the steering changes, a Newton iteration can throw the source branch node to 12.7 V and the run then ends in NaN. The decks keep reltol 1e-4 and xtrtol 3, under which it has not been seen on this build. The attempts on the second cause are in doc/failures.md.
+     - make robustness (doc/robustness.md) made 6 of its planned runs, all to their end (real deck at tt, 2 kHz, leads 0 to 150 degrees, 64 cycles into the window). The rest of the sweep was not run. CI: CI_STOPS.
+   * - V3
+     - The corrected count at tt was 2.4 counts above the ideal, and simulator settings moved it by 5.2 counts at fast.
+     - serious
+     - The source was the logic's input bridge, whose unknown band between two thresholds clocked the logic twice a cycle, so the window closed after one period of phi. The bridge has one threshold at half of dvdd, and tests/test_cosim_bridge.py checks that ten cycles move the count by ten.
+     - Real bench, corrected count against 57.65: CI_REAL. Convergence at tt with reltol 3e-5 against 1e-4: CI_CONV. Current in phase with phi: CI_INPHASE. Current in quadrature: CI_QUAD.
+   * - V4
+     - A whole real run took 25.5 CPU-minutes at tt, with about 400 of its 460 time points a cycle in the 40 ns after the two clock edges.
+     - serious
+     - The window opens on the first rising phi edge after 32 settle cycles, so a run is 297 cycles instead of 344. Looser tolerances were measured and not taken, because they stop the runs.
+     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes CI_SLOWCPU. CI took CI_WALL on 8 cores against its 30-minute aim.
+   * - V5
+     - The decks found their operating point only through ngspice's transient fallback.
+     - serious
+     - The reset switch also closes from rst_n through a kit nand2b, so C_int is shorted at the operating point.
+     - Every whole-channel run of CI finds a DC operating point: CI_OP.
+   * - V6
+     - The zero count read -8 at slow and 70 C.
+     - serious
+     - The operating point fix removed it. The earlier figure also came from the doubly clocked logic.
+     - Zero bench at 70 C: CI_ZERO. zero_sigma: CI_SIGMA.
+   * - V7
+     - C_int was one cap_cmim past the kit's MIM.g area and its PCell's 8 pF.
+     - serious
+     - C_int will be parallel units within both limits when the integrator is drawn.
+     - Not drawn yet, so no DRC has run (pending key layout).
+   * - V8
+     - The source and sink full scales had a mismatch sigma near 3%.
+     - serious
+     - Runs with mismatch on one group at a time found the bias NMOS copy (1.5 to 1.9%), the PMOS copy (1.5%), the sink main pair (1.2%) and the fine-branch split (0.8 and 1.1%) dominant, and the rppd at 0.05%. The NMOS units are now 2u/40u and the sink main pair 2.2u/16u.
+     - ranges bench, 20 samples at tt: sigma of the source and sink full scales 1.91% and 2.92% before, 1.01% and 1.88% now on the 100 nA range, 2.23% and 3.37% before, 1.41% and 2.36% now on the 10 nA range (signoff sim, schematic). Not under 1%. Sizes that reach 0.4 to 0.8% settle in 155 us in the startup bench, so the rest needs a lighter reference node or a lower-impedance branch-gate bias (pending key full_scale_sigma).
+   * - W1
+     - A stall sweep that never reaches the window leaves out the cases where the stalls sit.
+     - serious
+     - make robustness runs every case 64 cycles into its window, with phi at 2 kHz and 1 kHz, at every corner, and the zero deck at 70 C with mismatch samples 0 to 12.
+     - 6 of the planned runs made so far (V2).
+   * - W2
+     - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
+     - serious
+     - The count is judged against N (2/pi) A cos(theta) / I_FS with the corner's full scales, and R1 steps IREF by 5%.
+     - CI_W2. The IREF step of R1 has not been rerun on this build (pending key iref_step).
+   * - W3
+     - A slow comparator tap drifts into the window, and the start-up figure watched vcm and the bias currents only.
+     - serious
+     - The startup bench holds vcm, vcmf and vcmref within 0.5 mV of their final values beside the bias currents within 1%, with the comparator as a load. The vcm divider is 2 x 4 MOhm with 1 pF and the vcmf filter 3 MOhm with 0.5 pF.
+     - startup bench: CI_STARTUP.
+   * - W4
+     - The run-time target set at tt hid the slow corner, which costs 1.25 to 1.6 times as much.
+     - serious
+     - The target is a whole real run at slow of 5 CPU-minutes, recorded with CI's wall time.
+     - See V4. Not met (pending key cpu_budget).
+   * - W5
+     - The peak of v(vcm) - avdd/2 mixed its DC with its ripple.
+     - serious
+     - The excursion bench prints vcm_ripple_mv, half of max minus min over the first phi period of the window, and vcm_dc_mv, the mean offset, with 1 nA drawn from vcm.
+     - Rows vcm_ripple and vcm_dc (V1).

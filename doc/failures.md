@@ -13,12 +13,20 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **vcm settled in 114 us at tt.** The first vcmf filter (2 MOhm, 4 pF) loaded vcm and slowed it. The divider is now 2 x 3 MOhm with 3 pF, and the filter 12 MOhm with 0.75 pF, so the filter loads vcm by an eighth (52.9 us at tt in the startup bench).
 - **OTA bias of 0.55 uA.** One 11 um mirror device against 2.2 um units gave a different narrow-width effect. The copy is now five fingers of the unit width.
 - **Timestep too small on the dump node at the slow corner.** A 1 pF cap_cmim on the dump, with its 55 mOhm series resistor, and the own-well PMOS stopped the transient. The capacitor was removed.
+- **Start-up of 155 us with long mirror units.** For closer full scales, NMOS units of 2u/200u (gm/ID 4.2) and PMOS units of 5u/50u were tried. Only iref slews the reference gate node and its 2 pF decoupling, and the units' gate charge grew fivefold while their gm fell, so the startup bench settled in 155 us at tt against 100 us. Units of 2u/100u still took 116 us at slow. The units are now 2u/40u, and the OTA copy is one 2u/7.8u device (73.6, 92.2 and 57.9 us at tt, slow and fast).
+- **Dump offset moved with the PMOS mirror.** PMOS units of 4.4u/16u and 6.6u/32u raised the dump offset at slow from 22.27 to 22.41 and 22.53 mV through the dump copy, so the PMOS mirror stays 3.3u/8u.
+- **Narrow copies ran off.** A half-width copy of a 2u/150u unit at equal W/L gave 92.4 nA, and a half-size PMOS copy 103.9 nA. Copies that must carry 100 nA are full units.
+- **Time step too small in the startup bench.** With the new bias units the startup bench at tt stopped 2.56 us into the supply ramp (trouble at iref), and with 1 to 1.5 um wide units it had stopped at slow as well. The bias nodes carry a few nA there, so their charge is below ngspice's default charge tolerance (1e-14 C), as in the ranges samples below. The startup bench now sets chgtol=1e-16 and runs at every corner.
+- **References too slow to 0.5 mV.** With the first vcmf filter (12 MOhm, 0.75 pF) and a 2 x 12 MOhm, 1 pF comparator tap, vcm took 85.8 us, vcmf 90.2 us and the tap 108.6 us to come within 0.5 mV at slow, because rhigh is 1.33 times its nominal value at 0 C and long rhigh adds its own substrate capacitance. The vcm divider is now 2 x 4 MOhm with 1 pF, the vcmf filter 3 MOhm with 0.5 pF and the tap 2 x 8 MOhm with 0.75 pF (47.0, 59.9 and 69.2 us at slow).
+
 
 ## Source and sink
 
 - **Steering charge of 15 fC into ce per edge.** The first steering latch was make-before-break, so it shorted ce to the dump (20 to 25 mV away) at each change, a 7.6 mV step on ce. Break-before-make NAND and NOR drivers, smaller switches and half-size dummies bring it to about 2 fC.
 - **Timestep too small in mismatch samples.** 7 to 10 of 20 ranges samples stopped at steering edges, on nodes next to the kit's rppd and rhigh resistors. ngspice's default charge tolerance (chgtol, 1e-14 C) is larger than the charge on those nodes. The project sets chgtol=1e-16, and all 20 samples then run.
 - **Too many devices for the whole-channel runs.** Each branch was a series stack of three (source) or five (sink) 0.5u/16u units, 80 devices in all, which made the whole-channel transient slow. Each stack became one device of the same area, and the nine coarse branches one device of nine fingers, which keeps the Pelgrom area of the sum and the split.
+- **Compliance figure rose with larger branches.** Branches of 1u/96u and 1u/160u halved the split sigma, but the ranges bench's compliance figure rose from 0.0045% to 0.0185% at tt while the DC current moved by under 0.0006%. The branch gates, kicked by 0.3 mV through the branches' overlap capacitance, took about 20 us instead of 9 us to recover, and the bench averages 20 to 30 us after the step. Four times the decoupling, 2 pF across the lift resistor and 5 pF on the main gates each left it above 0.0145%, so the branches stay 0.5u/48u and 0.5u/80u.
+
 
 ## Switches
 
@@ -30,13 +38,18 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Offset too large.** The first pair (2u/1u with a hard 2u/0.45u tail) ran near gm/ID 2 and gave an offset sigma of about 10 mV over 6 samples at tt. A 4u/2u pair with a weak 0.4u/8u tail runs near gm/ID 11 and gives 4.0 mV over 10 samples. The loop chops the offset out, but a large offset slows the settle before the window.
 - **Kickback grew with the larger pair.** Kickback on the integrator output rose from 0.6 mV to 2.0 mV at tt (41 fC on the 20 pF stand-in). This charge comes from the OTA output and returns before the next decision, so it does not enter the count, and it was accepted.
 - **Comparator bench checked the wrong cycles.** The deck built its expected levels with `compose`, which reordered the list, so 10 cycles were judged against the wrong level. The levels are now kept in a `set` list and walked with `foreach`.
+- **vcm a square wave at the clock rate.** The comparator's reference input hung on vcm (1.5 MOhm, 3 pF), and its gate charge moves by about 33 fC at each clock edge. vcm swung by 5.8 mV either way at tt, and the working electrode carried each step into ce. The comparator now takes its reference from its own tap, vcmref (2 x 8 MOhm, 0.75 pF), and the vcm ripple is 0.075 mV at tt (excursion bench, 1 nA drawn from vcm).
+- **CE excursion grew once vcm was quiet.** With only the tap moved, the CE excursion rose from 11.9 to 18.1 mV at tt. The gate charge reached out within nanoseconds (about 165 mV) and x through C_int (13 mV), where before vcm had moved with the same edges and hidden much of it in ce - vcm. An equal 400 kOhm and 0.25 pF filter on each comparator input brings the kick on out to 4.4 to 5.0 mV and the CE excursion to 10.3 mV at tt.
+- **Wrong decisions with a filter on one input.** A filter on the integrator input alone (400 kOhm, 0.75 pF) gave 9 wrong decisions in 20 in the comparator bench at tt, because the unequal kicks acted as an offset. Equal filters of 0.5 pF and 300 kOhm left 2 wrong at slow, both in the cycle after a 300 mV step. 0.25 pF with 400 kOhm gives none at any corner.
+- **Stability operating point lost at tt.** With the input filters in, gmin and source stepping both failed from a zero start, and the bench read out at -535 mV and a false 95 degree margin. The bench now starts out and x at vdd/2 with .nodeset and converges at every corner, with out within 0.7 mV of vcmf.
+
 
 ## Whole channel
 
 - **The logic ran at twice the clock.** The logic's input bridge had two thresholds (0.3 and 0.7 of dvdd), and between them XSPICE gives an unknown state. Icarus takes 0 to x and x to 1 as two rising edges, so each clock edge clocked the logic twice. Each cycle counted its decision twice, the settle lasted 8 cycles, and the 256-count window closed after 128 cycles, one period of phi. Over one whole period of a periodic input the doubled count equals the ideal count of two periods, so the real, quadrature and zero benches read plausible counts, and every whole-channel figure before this fix came from such runs. It showed in the count's progress in a real run at tt with the shorter sequence (next note), where the count stopped changing 128 cycles into the window and the corrected count read 61.96 against 57.65. The bridge now has one threshold at half of dvdd, as a CMOS input has. tests/test_cosim_bridge.py drives the logic through the channel's bridge with the benches' 5 ns edges and checks that ten cycles move the count by ten. With the old bridge it reads twenty and fails.
 - **A quarter of each run before the window.** The logic waited for a falling and then a rising edge of phi after its settle, so the benches ran 86 of their 344 cycles before the window. The window now opens on the first rising edge of phi after 32 settle cycles, and the benches start phi low with its first rising edge at edge 39, which makes a whole run 297 cycles. The Icarus test of the large offset (12.8 steps) with 0.9 of full scale in quadrature, released so that the window opens right after the settle, reads -2 against an ideal of 0 with 32 settle cycles, -4 with 24 and -8 with 16, so the settle is 32 cycles.
 - **Time step too small at clock edges.** Whole-channel runs stopped at the start of a rising clock edge with a 1.25e-18 s step, naming iref, membrane, clk or no node as the trouble. At the fast corner the real deck stopped at edge 15 and variants at edges 2, 10 and 13. Verilog-A probes that print node voltages at every Newton iteration showed the cause. With XSPICE events in the deck, ngspice can reach a corner of the clock's pulse source through its temporary event breakpoint without marking the point as a breakpoint, and the pulse source schedules its next corner only from a marked one. The end of the 5 ns ramp is then lost and the next step leaps the whole edge (5.29 ns at edge 15). Newton diverges across the comparator's switching (the sink's output node went to 37 V on the first iterate), and each smaller retry starts the PSP devices from the diverged iterate, not from the last accepted point, so none converges. Bench-only Verilog-A guards on the clock and phi nodes (benches/edge_guard.va) now bound the step to 0.5 ns for 20 ns after every clock and phi edge and end a step before an edge on the edge. Over seven stimulus phases at the fast corner, each run to 120 us, two of seven stopped before the guard and none with it, at 10 to 19% more CPU (variants of the real deck written by signoff sim, run by hand in ngspice, schematic). With the truncation tolerance loosened to trtol 7 (next note) a 6 ns window was too short, and the run stopped 8 ns after a clock edge, where the logic's outputs and the steering switch; with 20 ns windows it still stopped 10 ns after a phi edge, 587 us into the fast real run, so trtol stays at 3. Changes that only moved the stop were tried first: d_cosim and bridge delays, plain capacitors for the cap_cmim, MOS decoupling capacitors as cap_cmim, stacked branch devices, trapezoidal integration, Sparse instead of KLU, more Newton iterations and looser tolerances.
-- **Time step too small in three zero samples.** In the signoff run of this build on a clean clone, 3 of the 20 mismatch samples of the zero bench (tt, 70 C) stopped with a 1.25e-18 s step, samples 6, 7 and 12 at 477.571, 1129.92 and 438.509 us, each 8 to 14 ns after a rising clock edge, where the steering follows the new decision. The step there was already held to 0.5 ns by the edge guard, so this is a second path. The real deck with reltol 1e-3 stops with the same signature (8 ns after a rising edge, trouble at iref) within 200 us, and Verilog-A probes on that deck showed the cause there. Sample 6 itself was not probed. While one steering pair of the source or sink is in its break-before-make gap, the branch output node has only the branch device and two switches turning over, and the Newton iterates of the branch common nodes (pc and nc) swing between about 1 V and plus or minus 15 V in a two-cycle. The step is cut, the retry starts the PSP devices from that iterate, and within a few iterations every node is NaN, which no smaller step undoes. Each of these only moved the stop or kept it: cshunt of 1e-17 and 1e-16 F, 0.2 and 1 pF on pc and nc, and a guard step of 0.2 ns on the real deck at reltol 1e-3, and itl4 50 on sample 6 of the zero deck (decks written by signoff sim, run by hand in ngspice). A guard step of 0.1 ns took both decks to their end (sample 6 in 2211 s of CPU, where a real run with the 0.5 ns step took 1778 s under the same load), but two runs are no robustness sweep, so it is not taken yet and zero_sigma stays pending.
+- **Time step too small in three zero samples.** In the signoff run of build 807a98d on a clean clone (logic still clocked twice, see above), 3 of the 20 mismatch samples of the zero bench (tt, 70 C) stopped with a 1.25e-18 s step, samples 6, 7 and 12 at 477.571, 1129.92 and 438.509 us, each 8 to 14 ns after a rising clock edge, where the steering follows the new decision. The step there was already held to 0.5 ns by the edge guard, so this is a second path. The real deck with reltol 1e-3 stops with the same signature (8 ns after a rising edge, trouble at iref) within 200 us, and Verilog-A probes on that deck showed the cause there. Sample 6 itself was not probed. While one steering pair of the source or sink is in its break-before-make gap, the branch output node has only the branch device and two switches turning over, and the Newton iterates of the branch common nodes (pc and nc) swing between about 1 V and plus or minus 15 V in a two-cycle. The step is cut, the retry starts the PSP devices from that iterate, and within a few iterations every node is NaN, which no smaller step undoes. Each of these only moved the stop or kept it: cshunt of 1e-17 and 1e-16 F, 0.2 and 1 pF on pc and nc, and a guard step of 0.2 ns on the real deck at reltol 1e-3, and itl4 50 on sample 6 of the zero deck (decks written by signoff sim, run by hand in ngspice). A guard step of 0.1 ns took both decks to their end (sample 6 in 2211 s of CPU, where a real run with the 0.5 ns step took 1778 s under the same load), but two runs are no robustness sweep, so it is not taken yet and zero_sigma stays pending.
 - **The same stop under other settings and circuits.** Runs stop 7 to 11 ns after a rising clock edge whenever the step through the steering change may grow. Probes on every node of the real deck at tt with reltol 1e-3 showed one Newton iteration taking the source branch node pc from its working point to 12.7 V, after which the point was accepted and the next steps ran to NaN. Each of these was tried on decks that stop this way (written by signoff sim, run by hand in ngspice, schematic), and none cured it:
   - make-before-break steering gates (NOR pairs for the source, NAND pairs for the sink): the tt deck at reltol 1e-3 stopped at 43.98 us instead of 51.79 us, and the slow deck at reltol 1e-3 ran past its 67.42 us stop to the 100 us asked for;
   - avdd inverters after the up and dn shifters, so that the steering gates see sharp edges: with reltol 3e-4 and xtrtol 7 the decks stopped at 32.26 us (tt) and 102.57 us (slow);
