@@ -19,7 +19,7 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt prints both counts (signoff sim, schematic, this build with the clock guard alone and trtol 1; not rerun with the phi guard and xtrtol 3). With IREF 100 nA: raw 58, corrected 56.34. With IREF 100.5 nA: raw 56, corrected 55.73. The corrected count moved by 0.61 against the 0.29 that 0.5% explains, so about 0.3 count of charge error remains in the corrected figure.
+     - real bench at tt prints both counts. On build d1f34f5 with IREF at 100 nA the corrected count is 57.08 (signoff run on a clean clone), and with IREF and the readout's full scale at 105 nA it is 54.09 (the same deck written by signoff sim, run by hand, schematic). They differ by 2.99 counts against the 2.75 that the 5% step explains, within the 0.3 allowed (W2).
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
@@ -122,32 +122,32 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - vcm was a square wave of 5.8 mV either way at the clock rate, because the comparator's reference hung on the divider node. The integrator output took a kick of 160 to 173 mV at each rising clock edge.
      - serious
      - The comparator takes its reference from its own tap, vcmref (2 x 8 MOhm rhigh, 0.75 pF). Each comparator input has an equal 400 kOhm, 0.25 pF filter. Nothing that switches hangs on vcm.
-     - Rows vcm_ripple (0.5 mV) and vcm_dc (20 mV) in the excursion bench, which draws 1 nA from vcm: CI_VCM. The kick on out is 4.4 to 5.0 mV at tt (hand runs of decks written by signoff sim, schematic). It is the same gate charge taken at one edge and returned at the next, so only the electrode charge drawn while x is displaced can enter the count, and phi chops that.
+     - Rows vcm_ripple (0.5 mV) and vcm_dc (20 mV) in the excursion bench, which draws 1 nA from vcm: 0.074, 0.060 and 0.097 mV of ripple and -2.20, -2.92 and -1.49 mV of DC at tt, slow and fast, with a CE excursion of 9.76, 7.02 and 13.54 mV (signoff run of build d1f34f5 on a clean clone, schematic). The kick on out is 4.4 to 5.0 mV at tt (hand runs of decks written by signoff sim, schematic). It is the same gate charge taken at one edge and returned at the next, so only the electrode charge drawn while x is displaced can enter the count, and phi chops that.
    * - V2
      - Whole-channel runs stopped with a time step too small at clock edges.
      - serious
-     - Two causes were found. A pulse source loses its next corner when ngspice reaches a corner through an XSPICE breakpoint, and the guard on the clock and phi (benches/edge_guard.va) holds the step at 0.5 ns for 20 ns after each edge. About 9 ns after a rising edge, while the steering changes, a Newton iteration can throw the source branch node to 12.7 V and the run then ends in NaN. The decks keep reltol 1e-4 and xtrtol 3, under which it has not been seen on this build. The attempts on the second cause are in doc/failures.md.
-     - make robustness (doc/robustness.md) made 6 of its planned runs, all to their end (real deck at tt, 2 kHz, leads 0 to 150 degrees, 64 cycles into the window). The rest of the sweep was not run. CI: CI_STOPS.
+     - Two causes were found. A pulse source loses its next corner when ngspice reaches a corner through an XSPICE breakpoint, and the guard on the clock and phi (benches/edge_guard.va) holds the step at 0.5 ns for 20 ns after each edge. About 9 ns after a rising edge, while the steering changes, a Newton iteration can throw the source branch node to 12.7 V and the run then ends in NaN. The decks keep reltol 1e-4 and xtrtol 3, under which it is rarer, but it still stops three of the 32 whole-channel runs. No fix at the cause is in yet, and the attempts are in doc/failures.md.
+     - make robustness (doc/robustness.md) made 6 of its planned runs, all to their end (real deck at tt, 2 kHz, leads 0 to 150 degrees, 64 cycles into the window). The rest of the sweep was not run. In the signoff run of build d1f34f5 three whole-channel runs stopped the same way, about 10 ns after a rising edge while the steering changed: the zero run at tt (24.447 us, where the reset releases) and zero samples 8 and 9 (504.916 and 149.447 us). The other 29 reached their end. Pending with zero_offset and zero_sigma.
    * - V3
      - The corrected count at tt was 2.4 counts above the ideal, and simulator settings moved it by 5.2 counts at fast.
      - serious
      - The source was the logic's input bridge, whose unknown band between two thresholds clocked the logic twice a cycle, so the window closed after one period of phi. The bridge has one threshold at half of dvdd, and tests/test_cosim_bridge.py checks that ten cycles move the count by ten.
-     - Real bench, corrected count against 57.65: CI_REAL. Convergence at tt with reltol 3e-5 against 1e-4: CI_CONV. Current in phase with phi: CI_INPHASE. Current in quadrature: CI_QUAD.
+     - Signoff run of build d1f34f5: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, and -57.47, -57.94 and -57.60 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error is gain (-1.2%), not phase (hand runs of decks written by signoff sim). The gain error was not traced further.
    * - V4
      - A whole real run took 25.5 CPU-minutes at tt, with about 400 of its 460 time points a cycle in the 40 ns after the two clock edges.
      - serious
      - The window opens on the first rising phi edge after 32 settle cycles, so a run is 297 cycles instead of 344. Looser tolerances were measured and not taken, because they stop the runs.
-     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes CI_SLOWCPU. CI took CI_WALL on 8 cores against its 30-minute aim.
+     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores). The whole signoff run of build d1f34f5 on a clean clone took 5595 s on 8 cores, against the 30-minute aim and the 60-minute limit.
    * - V5
      - The decks found their operating point only through ngspice's transient fallback.
      - serious
      - The reset switch also closes from rst_n through a kit nand2b, so C_int is shorted at the operating point.
-     - Every whole-channel run of CI finds a DC operating point: CI_OP.
+     - All 32 whole-channel runs of the signoff run of build d1f34f5 found their operating point by gmin stepping, none through the transient fallback.
    * - V6
      - The zero count read -8 at slow and 70 C.
      - serious
      - The operating point fix removed it. The earlier figure also came from the doubly clocked logic.
-     - Zero bench at 70 C: CI_ZERO. zero_sigma: CI_SIGMA.
+     - Zero bench at 70 C, signoff run of build d1f34f5: raw counts 2 and 0 at slow and fast (corrected 0.11 and -0.04); the tt run stopped (V2). zero_sigma: 18 of 20 samples give corrected offsets of -0.11 to 0.22 %FS, a sigma of 0.09, and samples 8 and 9 stopped, so the row has no figure yet.
    * - V7
      - C_int was one cap_cmim past the kit's MIM.g area and its PCell's 8 pF.
      - serious
@@ -157,7 +157,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - The source and sink full scales had a mismatch sigma near 3%.
      - serious
      - Runs with mismatch on one group at a time found the bias NMOS copy (1.5 to 1.9%), the PMOS copy (1.5%), the sink main pair (1.2%) and the fine-branch split (0.8 and 1.1%) dominant, and the rppd at 0.05%. The NMOS units are now 2u/40u and the sink main pair 2.2u/16u.
-     - ranges bench, 20 samples at tt: sigma of the source and sink full scales 1.91% and 2.92% before, 1.01% and 1.88% now on the 100 nA range, 2.23% and 3.37% before, 1.41% and 2.36% now on the 10 nA range (signoff sim, schematic). Not under 1%. Sizes that reach 0.4 to 0.8% settle in 155 us in the startup bench, so the rest needs a lighter reference node or a lower-impedance branch-gate bias (pending key full_scale_sigma).
+     - ranges bench, 20 samples at tt: sigma of the source and sink full scales 1.91% and 2.92% before (signoff sim, schematic), 0.90% and 1.98% now on the 100 nA range (signoff run of build d1f34f5), and 2.23% and 3.37% before, 1.24% and 1.65% now on the 10 nA range. Not under 1% for the sink. Sizes that reach 0.4 to 0.8% settle in 155 us in the startup bench, so the rest needs a lighter reference node or a lower-impedance branch-gate bias (pending key full_scale_sigma).
    * - W1
      - A stall sweep that never reaches the window leaves out the cases where the stalls sit.
      - serious
@@ -167,12 +167,12 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
      - serious
      - The count is judged against N (2/pi) A cos(theta) / I_FS with the corner's full scales, and R1 steps IREF by 5%.
-     - CI_W2. The IREF step of R1 has not been rerun on this build (pending key iref_step).
+     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.13, 0.31 and 0.04 counts, within the 0.8 allowed. The IREF step of R1 moves the corrected count by 2.99 counts against 2.75 (R1).
    * - W3
      - A slow comparator tap drifts into the window, and the start-up figure watched vcm and the bias currents only.
      - serious
      - The startup bench holds vcm, vcmf and vcmref within 0.5 mV of their final values beside the bias currents within 1%, with the comparator as a load. The vcm divider is 2 x 4 MOhm with 1 pF and the vcmf filter 3 MOhm with 0.5 pF.
-     - startup bench: CI_STARTUP.
+     - startup bench, signoff run of build d1f34f5: 73.6, 92.2 and 57.9 us at tt, slow and fast, set by the bias currents. The references come within 0.5 mV in 44 to 69 us at slow (signoff sim).
    * - W4
      - The run-time target set at tt hid the slow corner, which costs 1.25 to 1.6 times as much.
      - serious
