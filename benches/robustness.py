@@ -16,12 +16,24 @@ LEADS = tuple(range(0, 360, 30))
 PHI = {"2 kHz": 128, "1 kHz": 256}
 WINDOW_CYCLES = 64
 ZERO_SAMPLES = 13  # covers samples 6, 7 and 12, which stopped in the zero_sigma run of build 807a98d
-PERIOD_US = 3.90625
 
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 ABORTED = re.compile(r"simulation\(s\) aborted|simulation interrupted", re.I)
 REACHED = re.compile(r"^count = -?\d+\s*$", re.M)
-TSTOP_US = 1.0 + (39 + WINDOW_CYCLES + 2) * PERIOD_US + 0.01
+
+
+def bench_timing(bench_inc):
+    """Clock period (us), first clock edge (us) and first window edge of the whole-channel bench."""
+    period = re.search(r"period=([0-9.]+)u", bench_inc)
+    first = re.search(r"tedge=([0-9.]+)u", bench_inc)
+    window = re.search(r"first_edge=(\d+)", bench_inc)
+    if not (period and first and window):
+        raise ValueError("channel_bench.inc no longer sets period, tedge and first_edge")
+    return float(period.group(1)), float(first.group(1)), int(window.group(1))
+
+
+PERIOD_US, TEDGE_US, FIRST_EDGE = bench_timing((ROOT / "benches" / "channel_bench.inc").read_text())
+TSTOP_US = TEDGE_US + (FIRST_EDGE + WINDOW_CYCLES + 2) * PERIOD_US + 0.01
 
 
 # RUN RECORDS

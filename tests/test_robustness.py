@@ -33,6 +33,12 @@ def test_missing_or_garbled_log_fails(log):
         robustness.end_time_us(log)
 
 
+def test_bench_timing_read_from_the_channel_bench():
+    assert robustness.bench_timing(read("channel_bench.inc")) == (3.90625, 1.0, 39)
+    with pytest.raises(ValueError):
+        robustness.bench_timing(read("channel_bench.inc").replace("first_edge=", "first="))
+
+
 def test_phi_variant_of_the_channel_bench():
     slow = robustness.bench_text(read("channel_bench.inc"), 256)
     assert "{128*period-5n} {256*period}" in slow
