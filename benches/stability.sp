@@ -32,8 +32,14 @@ rclk_a clks clk_a 1k
 rbelow_a below_a 0 1g
 * Source and sink both steered to x, so their difference flows through the operating-point resistor.
 xss_a avdd dvdd 0 x_a dump isrc_a isnk_a steer_a steer_a range_a source_sink
-isrc_a isrc_a 0 100n
-isnk_a avdd isnk_a 100n
+* The 100 nA references come through mirrors of the bias block's units, as in the channel. An ideal
+* source has no compliance, and Newton iterates drove isnk to tens of volts, so the operating point failed at tt.
+xmsrc_a isrc_a nref_a 0 0 sg13_hv_nmos w=2u l=40u ng=1
+xmnref_a nref_a nref_a 0 0 sg13_hv_nmos w=2u l=40u ng=1
+inref_a avdd nref_a 100n
+xmsnk_a isnk_a pref_a avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1
+xmpref_a pref_a pref_a avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1
+ipref_a pref_a 0 100n
 rsteer_a steers steer_a 1k
 rrange_a ranges range_a 1k
 xrop_a out_a x_a 0 rhigh w=0.5u l=34u b=9                ; 1 MOhm, operating point only
@@ -56,8 +62,12 @@ rclk_b clks clk_b 1k
 rbelow_b below_b 0 1g
 * Source and sink both steered to x, so their difference flows through the operating-point resistor.
 xss_b avdd dvdd 0 x_b dump isrc_b isnk_b steer_b steer_b range_b source_sink
-isrc_b isrc_b 0 100n
-isnk_b avdd isnk_b 100n
+xmsrc_b isrc_b nref_b 0 0 sg13_hv_nmos w=2u l=40u ng=1
+xmnref_b nref_b nref_b 0 0 sg13_hv_nmos w=2u l=40u ng=1
+inref_b avdd nref_b 100n
+xmsnk_b isnk_b pref_b avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1
+xmpref_b pref_b pref_b avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1
+ipref_b pref_b 0 100n
 rsteer_b steers steer_b 1k
 rrange_b ranges range_b 1k
 xrop_b out_b x_b 0 rhigh w=0.5u l=34u b=9
@@ -80,8 +90,12 @@ rclk_c clks clk_c 1k
 rbelow_c below_c 0 1g
 * Source and sink both steered to x, so their difference flows through the operating-point resistor.
 xss_c avdd dvdd 0 x_c dump isrc_c isnk_c steer_c steer_c range_c source_sink
-isrc_c isrc_c 0 100n
-isnk_c avdd isnk_c 100n
+xmsrc_c isrc_c nref_c 0 0 sg13_hv_nmos w=2u l=40u ng=1
+xmnref_c nref_c nref_c 0 0 sg13_hv_nmos w=2u l=40u ng=1
+inref_c avdd nref_c 100n
+xmsnk_c isnk_c pref_c avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1
+xmpref_c pref_c pref_c avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1
+ipref_c pref_c 0 100n
 rsteer_c steers steer_c 1k
 rrange_c ranges range_c 1k
 xrop_c out_c x_c 0 rhigh w=0.5u l=34u b=9
@@ -101,6 +115,9 @@ vgm_out gm_out 0 dc 0
 * OPERATING POINT
 * The loops close at DC only through the 1 MOhm resistors, and at tt gmin and source stepping
 * both fail from a zero start once the comparator has its input filters, so out and x start at vdd/2.
+* At tt, gmin and source stepping still fail in the 100 nA case unless every node has a path to ground,
+* so 1 TOhm shunts are added. They carry under 3.3 pA, far below the 10 nA range, and move no pole.
+.option rshunt=1e12
 .nodeset v(x_a)={vdd/2} v(x_b)={vdd/2} v(x_c)={vdd/2} v(out_a)={vdd/2} v(out_b)={vdd/2} v(out_c)={vdd/2}
 
 .control
