@@ -1,6 +1,6 @@
 BUILD := build
 
-.PHONY: all rtl osdi tables test signoff robustness clean
+.PHONY: all rtl osdi tables test signoff robustness crossings clean
 
 all: rtl osdi
 
@@ -32,6 +32,9 @@ signoff: rtl osdi
 # RECORDS OUTSIDE CI
 robustness: rtl osdi
 	python3 benches/robustness.py
+
+crossings: rtl osdi
+	python3 benches/crossings.py
 
 clean:
 	rm -rf $(BUILD)
