@@ -46,13 +46,17 @@ FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 
 # CONFIGURATION
-def read_rows(path=ROOT / PROJECT):
+def read_text_of(path):
+    return (ROOT / path).read_text()
+
+
+def read_rows(path=PROJECT):
     """Rows of a configuration and every file it includes, as (name, bench, figure, samples)."""
-    data = tomllib.loads(pathlib.Path(path).read_text())
+    data = tomllib.loads(read_text_of(path))
     rows = []
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += read_rows(ROOT / include)
+        rows += read_rows(include)
     for spec in data.get("spec", []):
         bench, _, figure = spec["figure"].partition(".")
         rows.append({"name": spec["name"], "bench": bench, "figure": figure,
@@ -77,6 +81,13 @@ def write_config(folder=WORK, cases=CASES):
 
 
 # SIGNOFF OUTPUT
+def checked_value(text):
+    # A name printed more than once in a run comes as its least and greatest value (0.1..1.2).
+    for part in text.split(".."):
+        float(part)
+    return text
+
+
 def parse_output(text, bench, corner):
     """Figures, row lines and the end of one `signoff sim` run of one bench at one corner."""
     head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$")
@@ -88,8 +99,7 @@ def parse_output(text, bench, corner):
             pairs = [FIGURE.match(item) for item in found.group(1).split(", ")]
             if all(pairs):
                 for pair in pairs:
-                    float(pair.group(2))
-                    figures[pair.group(1)] = pair.group(2)
+                    figures[pair.group(1)] = checked_value(pair.group(2))
                 ends.append("finished")
             else:
                 ends.append(found.group(1))
