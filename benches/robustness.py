@@ -15,7 +15,7 @@ CORNERS = ("tt", "slow", "fast")
 LEADS = tuple(range(0, 360, 30))
 PHI = {"2 kHz": 128, "1 kHz": 256}
 WINDOW_CYCLES = 64
-ZERO_SAMPLES = 13  # covers samples 6, 7 and 12, which stopped in the zero_sigma run of build 807a98d
+ZERO_SAMPLES = 13  # covers samples 6, 7 and 12 (stopped on build 807a98d) and 8 and 9 (stopped on build d1f34f5)
 
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 ABORTED = re.compile(r"simulation\(s\) aborted|simulation interrupted", re.I)
