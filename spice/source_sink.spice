@@ -69,56 +69,87 @@ xmrngnb rngh rngb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ wide, as above
 xmrngpa rnghb rngh avdd avdd sg13_hv_pmos w=0.45u l=4u ng=1 $ weak, loses to the nmos at avdd 3.6 V
 xmrngpb rngh rnghb avdd avdd sg13_hv_pmos w=0.45u l=4u ng=1 $ weak, as above
 
-* SOURCE GATES (low turns a switch on)
-* Each switch pair is driven by a cross-coupled NAND pair, so one switch is off
-* before the other turns on. An overlap would short x to the dump, which sits up to
-* 25 mV away, and a 1 ns overlap then moves more charge than a 1 ns gap.
-xmspfxpa gpfx uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspfxpb gpfx gpfd avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspfxna gpfx uph spfxs vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspfxnb spfxs gpfd vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspfdpa gpfd uphb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspfdpb gpfd gpfx avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspfdna gpfd uphb spfds vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspfdnb spfds gpfx vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspenpa srccb uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspenpb srccb rnghb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspenna srccb uph spens vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspennb spens rnghb vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmsponp srcc srccb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmsponn srcc srccb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmspcxpa gpcx srcc avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspcxpb gpcx gpcd avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspcxna gpcx srcc spcxs vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspcxnb spcxs gpcd vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspcdpa gpcd srccb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspcdpb gpcd gpcx avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmspcdna gpcd srccb spcds vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmspcdnb spcds gpcx vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
+* STEERING GATES
+* Each pair's gates take the control and its copy two inverters later, so one switch is off
+* before the other turns on. An overlap would short x to the dump, which sits up to 25 mV away.
+* The gates carry no feedback, because ngspice's Newton iterates diverged in the cross-coupled
+* latches used before while they regenerated, and the runs stopped.
 
-* SINK GATES (high turns a switch on)
-xmsnfxpa snfxs dnhb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsnfxpb gnfx gnfd snfxs avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsnfxna gnfx dnhb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsnfxnb gnfx gnfd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsnfdpa snfds dnh avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsnfdpb gnfd gnfx snfds avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsnfdna gnfd dnh vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsnfdnb gnfd gnfx vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsnenpa snkcb dnh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmsnenpb snkcb rnghb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmsnenna snkcb dnh snens vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmsnennb snens rnghb vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ logic, stacked
-xmsnonp snkc snkcb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ logic
-xmsnonn snkc snkcb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsncxpa sncxs snkcb avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsncxpb gncx gncd sncxs avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsncxna gncx snkcb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsncxnb gncx gncd vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsncdpa sncds snkc avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsncdpb gncd gncx sncds avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ logic, stacked
-xmsncdna gncd snkc vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
-xmsncdnb gncd gncx vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ logic
+* source fine pair (low turns a switch on)
+xmsf1p sf1 uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ sharpens the shifter edge
+xmsf1n sf1 uph vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsf2p sf2 sf1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmsf2n sf2 sf1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsf3p sf3 sf2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmsf3n sf3 sf2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsf4p sf4 sf3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmsf4n sf4 sf3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmspfxpa gpfx sf2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspfxpb gpfx sf4 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspfxna gpfx sf2 spfxs vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmspfxnb spfxs sf4 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmspfdpa gpfd sf1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspfdpb gpfd sf3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspfdna gpfd sf1 spfds vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmspfdnb spfds sf3 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+
+* source coarse pair, to x on the 100 nA range only
+xmsc1pa sc1 uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmsc1pb sc1 rnghb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmsc1na sc1 uph sc1s vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmsc1nb sc1s rnghb vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmsc2p sc2 sc1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmsc2n sc2 sc1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsc3p sc3 sc2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmsc3n sc3 sc2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsc4p sc4 sc3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmsc4n sc4 sc3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmspcxpa gpcx sc2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspcxpb gpcx sc4 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspcxna gpcx sc2 spcxs vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmspcxnb spcxs sc4 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmspcdpa gpcd sc1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspcdpb gpcd sc3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmspcdna gpcd sc1 spcds vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmspcdnb spcds sc3 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+
+* sink fine pair (high turns a switch on)
+xmnf1p nf1 dnh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ sharpens the shifter edge
+xmnf1n nf1 dnh vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnf2p nf2 nf1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmnf2n nf2 nf1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnf3p nf3 nf2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmnf3n nf3 nf2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnf4p nf4 nf3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmnf4n nf4 nf3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsnfxpa snfxs nf1 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsnfxpb gnfx nf3 snfxs avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsnfxna gnfx nf1 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmsnfxnb gnfx nf3 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmsnfdpa snfds nf2 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsnfdpb gnfd nf4 snfds avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsnfdna gnfd nf2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmsnfdnb gnfd nf4 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+
+* sink coarse pair, to x on the 100 nA range only
+xmnc1pa nc1 dnh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmnc1pb nc1 rnghb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmnc1na nc1 dnh nc1s vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmnc1nb nc1s rnghb vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
+xmnc2p nc2 nc1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmnc2n nc2 nc1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnc3p nc3 nc2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmnc3n nc3 nc2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmnc4p nc4 nc3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
+xmnc4n nc4 nc3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsncxpa sncxs nc1 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsncxpb gncx nc3 sncxs avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsncxna gncx nc1 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmsncxnb gncx nc3 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmsncdpa sncds nc2 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsncdpb gncd nc4 sncds avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
+xmsncdna gncd nc2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xmsncdnb gncd nc4 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * BRANCH GATE DECOUPLING
 * The steering edges couple into the branch gates through the stacks; these keep the kick off.
