@@ -115,9 +115,10 @@ def run_folder(case):
     return WORK / "runs" / f"{case['bench']}_{case['corner']}"
 
 
-def run_case(config, case):
+def run_case(config, case, sample_jobs=1):
+    jobs = sample_jobs if case["samples"] else 1
     command = ["signoff", "sim", str(config.relative_to(ROOT)), case["bench"], "--corner", case["corner"],
-               "--out", str(run_folder(case)), "-j", "1"]
+               "--out", str(run_folder(case)), "-j", str(jobs)]
     if case["samples"]:
         command += ["--samples", str(case["samples"]), "--at", "temp=70"]
     start = time.monotonic()
@@ -139,13 +140,14 @@ def collect_case(case, seconds=None):
     return results
 
 
-def build_conditions(jobs):
+def build_conditions(jobs, sample_jobs=1):
     build = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "rtl"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return f"Build {build}{' with uncommitted circuit or bench changes' if dirty else ''}, schematic, " \
-           f"{jobs} runs side by side."
+           f"{jobs} cases side by side" + \
+           (f", {sample_jobs} runs side by side within a mismatch case." if sample_jobs > 1 else ".")
 
 
 def write_record(results, conditions):
@@ -178,6 +180,7 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--decks", default="real,zero")
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--sample-jobs", type=int, default=1, help="runs side by side within a mismatch case")
     parser.add_argument("--collect", action="store_true", help="record the runs already made, run nothing")
     args = parser.parse_args()
     corners = [corner for corner in args.corners.split(",") if corner]
@@ -193,11 +196,14 @@ def main():
             results += collect_case(case)
     else:
         conditions_file.parent.mkdir(parents=True, exist_ok=True)
-        conditions_file.write_text(build_conditions(args.jobs))
+        conditions = build_conditions(args.jobs, args.sample_jobs)
+        # Runs made in several calls on one build keep each call's conditions.
+        earlier = conditions_file.read_text().splitlines() if conditions_file.exists() else []
+        conditions_file.write_text("\n".join(dict.fromkeys(earlier + [conditions])) + "\n")
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            for found in pool.map(lambda case: run_case(config, case), cases):
+            for found in pool.map(lambda case: run_case(config, case, args.sample_jobs), cases):
                 results += found
-    write_record(results, conditions_file.read_text().strip())
+    write_record(results, " ".join(conditions_file.read_text().split("\n")).strip())
     return 0 if all(result["reached"] for result in results) else 1
 
 
