@@ -146,7 +146,7 @@ def build_conditions(jobs, sample_jobs=1):
     dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "rtl"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return f"Build {build}{' with uncommitted circuit or bench changes' if dirty else ''}, schematic, " \
-           f"{jobs} cases side by side" + \
+           f"{jobs} {'case' if jobs == 1 else 'cases'} side by side" + \
            (f", {sample_jobs} runs side by side within a mismatch case." if sample_jobs > 1 else ".")
 
 
