@@ -126,28 +126,28 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
    * - V2
      - Whole-channel runs stopped with a time step too small at clock edges.
      - serious
-     - Two causes were found. A pulse source loses its next corner when ngspice reaches a corner through an XSPICE breakpoint, and the guard on the clock and phi (benches/edge_guard.va) holds the step at 0.5 ns for 20 ns after each edge. About 9 ns after a rising edge, while the steering changes, a Newton iteration can throw the source branch node to 12.7 V and the run then ends in NaN. The decks keep reltol 1e-4 and xtrtol 3, under which it is rarer, but it still stops three of the 32 whole-channel runs. No fix at the cause is in yet, and the attempts are in doc/failures.md.
-     - make robustness (doc/robustness.md) made 6 of its planned runs, all to their end (real deck at tt, 2 kHz, leads 0 to 150 degrees, 64 cycles into the window). The rest of the sweep was not run. In the signoff run of build d1f34f5 three whole-channel runs stopped the same way, about 10 ns after a rising edge while the steering changed: the zero run at tt (24.447 us, where the reset releases) and zero samples 8 and 9 (504.916 and 149.447 us). The other 29 reached their end. Pending with zero_offset and zero_sigma.
+     - Two causes were found. A pulse source loses its next corner when ngspice reaches a corner through an XSPICE breakpoint, and the guard on the clock and phi (benches/edge_guard.va) holds the step at 0.5 ns for 20 ns after each edge. The other cause was the steering gates. Each switch pair was driven by a cross-coupled NAND or NOR pair, and when its input from the up-shifter rose slowly through mid-rail, the pair's Newton iterates swung for eight iterations and then left the rails by tens of volts (PSP has no voltage limiting), after which the run ended in NaN. The steering gates are now feedforward. Each pair's gates take the control and its copy two inverters later, so one switch is still off before the other turns on.
+     - Hand runs of decks written by signoff sim for build 2710641 (schematic): the zero run at tt and 70 C and zero samples 8 and 9, which stopped on build d1f34f5 at 24.447, 504.916 and 149.447 us, now reach their end with raw counts of 0 (corrected 0.013, -0.19 and -0.055), and the real runs at tt, slow and fast reach their end with corrected counts of 57.078, 58.149 and 57.213 (57.08, 58.15 and 57.21 with the latches). make robustness (doc/robustness.md) made 6 of its planned runs on build d5ba452, all to their end. The rest of the sweep was not run on the final build.
    * - V3
      - The corrected count at tt was 2.4 counts above the ideal, and simulator settings moved it by 5.2 counts at fast.
      - serious
      - The source was the logic's input bridge, whose unknown band between two thresholds clocked the logic twice a cycle, so the window closed after one period of phi. The bridge has one threshold at half of dvdd, and tests/test_cosim_bridge.py checks that ten cycles move the count by ten.
-     - Signoff run of build d1f34f5: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, and -57.47, -57.94 and -57.60 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error is gain (-1.2%), not phase (hand runs of decks written by signoff sim). The gain error was not traced further.
+     - CI run of build 2710641: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, as in the signoff run of build d1f34f5, and -57.50, -57.93 and -57.59 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error is gain (-1.2%), not phase (hand runs of decks written by signoff sim). The gain error was not traced further.
    * - V4
      - A whole real run took 25.5 CPU-minutes at tt, with about 400 of its 460 time points a cycle in the 40 ns after the two clock edges.
      - serious
      - The window opens on the first rising phi edge after 32 settle cycles, so a run is 297 cycles instead of 344. Looser tolerances were measured and not taken, because they stop the runs.
-     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores). The whole signoff run of build d1f34f5 on a clean clone took 5595 s on 8 cores, against the 30-minute aim and the 60-minute limit.
+     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores) and 22.6 minutes with the feedforward steering gates (build 2710641, six runs on 8 cores), so the latches were not where the points go. The CI run of build 2710641 on a clean clone took 5331 s on 8 cores, against the 30-minute aim and the 60-minute limit.
    * - V5
      - The decks found their operating point only through ngspice's transient fallback.
      - serious
      - The reset switch also closes from rst_n through a kit nand2b, so C_int is shorted at the operating point.
-     - All 32 whole-channel runs of the signoff run of build d1f34f5 found their operating point by gmin stepping, none through the transient fallback.
+     - All 32 whole-channel runs of the signoff run of build d1f34f5 found their operating point by gmin stepping, none through the transient fallback. The stability bench at tt found its point only by the fallback, because its ideal 100 nA references had no compliance. They now come through mirrors and the deck has 1 TOhm shunts, and it converges at every corner (doc/failures.md).
    * - V6
      - The zero count read -8 at slow and 70 C.
      - serious
      - The operating point fix removed it. The earlier figure also came from the doubly clocked logic.
-     - Zero bench at 70 C, signoff run of build d1f34f5: raw counts 2 and 0 at slow and fast (corrected 0.11 and -0.04); the tt run stopped (V2). zero_sigma: 18 of 20 samples give corrected offsets of -0.11 to 0.22 %FS, a sigma of 0.09, and samples 8 and 9 stopped, so the row has no figure yet.
+     - Zero bench at 70 C, CI run of build 2710641: raw counts 0, 2 and 0 at tt, slow and fast (corrected 0.01, 0.12 and -0.04). zero_sigma: all 20 samples run, with corrected offsets of -0.16 to 0.21 %FS and a sigma of 0.090. The stretch row (0.5 %FS) is missed at slow.
    * - V7
      - C_int was one cap_cmim past the kit's MIM.g area and its PCell's 8 pF.
      - serious
@@ -167,7 +167,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
      - serious
      - The count is judged against N (2/pi) A cos(theta) / I_FS with the corner's full scales, and R1 steps IREF by 5%.
-     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.13, 0.31 and 0.04 counts, within the 0.8 allowed. The IREF step of R1 moves the corrected count by 2.99 counts against 2.75 (R1).
+     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.10, 0.30 and 0.06 counts, within the 0.8 allowed (CI run of build 2710641). The IREF step of R1 moves the corrected count by 2.99 counts against 2.75 (R1).
    * - W3
      - A slow comparator tap drifts into the window, and the start-up figure watched vcm and the bias currents only.
      - serious

@@ -28,32 +28,35 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole signoff run of build d1f34f5 on a clean clone, which took 5595 s on 8 cores and ended SIGNOFF FAIL, because the zero row at tt and the phase margin at tt had no figure and were not yet in signoff/pending (they are now). Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C. Earlier builds clocked the logic twice a cycle through its input bridge, so no earlier whole-channel figure stands.
+Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole CI run of build 2710641 on a clean clone with an empty HOME. It took 5331 s on 8 cores and ended SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | real_error, 50 nA in phase, 100 nA range (%FS) | 4 | 0.22 (count 58, corrected 57.08, ideal 57.65) | 0.22 (count 58, corrected 58.15) | 1.01 (count 56, corrected 57.21) |
 | conversion_typical (%FS) | 4 | 0.22 | | |
-| quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.25 (count -58, corrected -57.47, ideal -57.59) | 1.48 (count -60, corrected -57.94) | 0.25 (count -58, corrected -57.60) |
-| zero_offset, raw count (%FS) | 2 | no figure, the run stops 9.8 ns after the reset releases | 1.23 (count 2, corrected 0.11) | 0 (count 0, corrected -0.04) |
-| zero_sigma, 20 samples at tt (%FS) | 1.5 | no figure, 2 of 20 samples stop (the 18 others give 0.09) | | |
+| quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.25 (count -58, corrected -57.50, ideal -57.59) | 1.48 (count -60, corrected -57.93) | 0.98 (count -56, corrected -57.59) |
+| zero_offset, raw count (%FS) | 2 | 0 (count 0, corrected 0.01) | 1.23 (count 2, corrected 0.12) | 0 (count 0, corrected -0.04) |
+| zero_sigma, 20 samples at tt (%FS) | 1.5 | 0.090 (corrected offsets -0.16 to 0.21) | | |
 | range_ratio | 9.7 to 10.3 | 10.000 | 10.000 | 10.000 |
 | range_ratio_mismatch, 20 samples at tt | 9.7 to 10.3 | 9.936 to 10.159 | | |
 | ce_excursion, 100 nA, phi edges on the current peaks (mV) | 20 | 9.76 | 7.02 | 13.54 |
 | vcm_ripple, 1 nA drawn from vcm (mV) | 0.5 | 0.074 | 0.060 | 0.097 |
 | vcm_dc (mV) | -20 to 20 | -2.20 | -2.92 | -1.49 |
-| phase_margin, lowest of three electrode cases (deg) | 55 | no figure, no operating point | 79.7 | 80.0 |
+| phase_margin, lowest of three electrode cases (deg) | 55 | 80.1 | 79.7 | 80.0 |
 | startup, bias currents within 1% and references within 0.5 mV (us) | 100 | 73.6 | 92.2 | 57.9 |
 | supply_current, iref included (uA) | 12 | 5.82 | | |
 | dead_time_min and dead_time_max, both rails at both ends (ns) | 10 to 30 | 16.1 to 19.6 | 20.6 to 25.8 | 12.4 to 14.7 |
 | comparator_delay, both rails at both ends (ns) | 300 | 12.0 to 16.7 | 12.6 to 17.9 | 12.1 to 16.4 |
 
+The stretch row for the zero count (0.5 %FS) is missed at slow, where the raw count is 2.
+
 Other figures:
-- Against the full scales of the ranges bench at each corner, the corrected real counts sit 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS at tt, slow and fast, and the quadrature counts 0.13, 0.31 and 0.04 counts.
-- The real deck at tt with reltol 3e-5 gives the same corrected count as at 1e-4 (57.076), and with IREF and the readout's full scale at 105 nA it gives 54.09, 2.99 counts below the 100 nA run against the 2.75 that 5% explains (hand runs of the deck written by signoff sim for this build).
-- The dump sits up to 59.8, 40.3 and 75.1 mV from vcm at tt, slow and fast (excursion bench), over the plan's 50 mV at tt and fast. The bias block draws 1.29, 0.93 and 1.87 uA (ranges bench), over the plan's 1.5 uA at fast.
+- Against the full scales of the ranges bench at each corner, the corrected real counts sit 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS at tt, slow and fast, and the quadrature counts 0.10, 0.30 and 0.06 counts.
+- The real deck at tt with reltol 3e-5 gives the same corrected count as at 1e-4 (57.076), and with IREF and the readout's full scale at 105 nA it gives 54.09, 2.99 counts below the 100 nA run against the 2.75 that 5% explains (hand runs of the deck written by signoff sim for build d1f34f5, whose real counts this build repeats to 0.003).
+- The dump sits up to 61.5, 44.7 and 75.1 mV from vcm at tt, slow and fast (excursion bench), over the plan's 50 mV at tt and fast. The bias block draws 1.29, 0.93 and 1.87 uA (ranges bench), over the plan's 1.5 uA at fast.
 - The source and sink full scales are 99.94 and 100.02 nA at tt (ranges bench). Over the 20 ranges samples at tt their sigma is 0.90% and 1.98% on the 100 nA range and 1.24% and 1.65% on the 10 nA range, against the 1% aim.
-- A whole real run at slow takes 23.1 minutes of CPU with twelve runs on 8 cores, against the 5-minute target.
+- A whole real run at slow takes 22.6 minutes of CPU with six runs on 8 cores (hand run of the deck written by signoff sim), against the 5-minute target.
+- Each block's bench meets its row at five crossings of process, supply, temperature and passives (doc/crossings.md).
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
 
@@ -81,8 +84,8 @@ make test
 |---|---|
 | spice/ | one subcircuit a block, and the channel |
 | rtl/ | conversion control, phase generator, d_cosim wrapper |
-| benches/ | ngspice decks, the count readout (count.py), the step guard of the whole-channel decks at clock and phi edges (edge_guard.va) and the robustness sweep (robustness.py, `make robustness`) |
+| benches/ | ngspice decks, the count readout (count.py), the step guard of the whole-channel decks at clock and phi edges (edge_guard.va) the robustness sweep (robustness.py, `make robustness`) and the crossings record (crossings.py, `make crossings`) |
 | sizing/ | gm/ID tables of the sg13_hv devices (generated by sizing/gmid.py) and a sizing script a block |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest tests and the Icarus test of the conversion control |
-| doc/ | design review, design failures, robustness record (generated) |
+| doc/ | design review, design failures, robustness and crossings records (generated) |
