@@ -94,7 +94,7 @@ def write_cases(corners):
     (benches / f"{name}.sp").write_text(deck)
     for corner in corners:
         cases.append({"bench": name, "deck": "zero", "corner": corner, "phi": "2 kHz",
-                      "case": "70 C, samples 0 to 12", "order": 0, "samples": ZERO_SAMPLES})
+                      "case": f"70 C, samples 1 to {ZERO_SAMPLES}", "order": 0, "samples": ZERO_SAMPLES})
     return cases
 
 
@@ -165,7 +165,8 @@ def write_record(results, conditions):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in sorted(results, key=lambda r: (r["deck"], CORNERS.index(r["corner"]), r["phi"] != "2 kHz",
-                                                 r["order"], r["run"])):
+                                                 r["order"], [int(part) if part.isdigit() else part
+                                                                for part in re.split(r"(\d+)", r["run"])])):
         end = f"{result['end_us']:.3f}" if result["end_us"] is not None else "none"
         seconds = f"{result['seconds']:.0f}" if result["seconds"] is not None else "not timed"
         state = {True: "yes", False: "no", None: "not run"}[result["reached"]]

@@ -161,7 +161,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
    * - W1
      - A stall sweep that never reaches the window leaves out the cases where the stalls sit.
      - serious
-     - make robustness runs every case 64 cycles into its window, with phi at 2 kHz and 1 kHz, at every corner, and the zero deck at 70 C with mismatch samples 0 to 12.
+     - make robustness runs every case 64 cycles into its window, with phi at 2 kHz and 1 kHz, at every corner, and the zero deck at 70 C with mismatch samples 1 to 13.
      - 6 of the planned runs made so far (V2).
    * - W2
      - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
