@@ -57,6 +57,7 @@ Other figures:
 - The source and sink full scales are 99.94 and 100.02 nA at tt (ranges bench). Over the 20 ranges samples at tt their sigma is 0.90% and 1.98% on the 100 nA range and 1.24% and 1.65% on the 10 nA range, against the 1% aim.
 - A whole real run at slow takes 22.6 minutes of CPU with six runs on 8 cores (hand run of the deck written by signoff sim), against the 5-minute target.
 - Each block's bench meets its row at five crossings of process, supply, temperature and passives (doc/crossings.md).
+- make robustness ran 87 of its 111 planned whole-channel runs on these circuits, 64 cycles into the window, and every one reached its end. The real deck at slow was not run (doc/robustness.md).
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
 

@@ -62,7 +62,7 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **A whole-channel run is far slower than its 2 CPU-minute budget.** The first real run took over 19 CPU-minutes for half the window. The branch stacks were merged (80 devices fewer), the output step was raised from 20 ns to 1 us, and KLU was chosen, which took a 40 us slice at the slow corner from 92 s to 57 s. Each clock edge still costs 150 to 390 time points, because the comparator, the shifters and the steering latches switch in chains of sub-nanosecond stages, and a whole real run takes about 20 CPU-minutes at tt. With every run now reaching its end, one whole-channel run takes 31 to 34 minutes on one core while seven run side by side, which would put the signoff run over two hours on 8 cores. ngspice silently tightens the truncation tolerance trtol from 7 to 1 in any deck with XSPICE devices; `set xtrtol=3` in the signoff configuration brings a run to 23 to 25 minutes, and the corrected counts of the real deck at tt, slow and fast and of the zero deck at slow moved by at most 0.001 count against trtol 1 (signoff sim, schematic). The quadrature deck at fast moved by 0.24 count, between runs that also differ in the phi guard. trtol 7 was faster still but stopped the fast real run at a phi edge.
 - **A looser tolerance stops the runs.** On the first 100 us of the real deck at slow, with the 0.5 ns guard, reltol 3e-4 cut the CPU from 100 s to 75 s and xtrtol 7 from 100 s to 84 s. Whole real runs with both stopped at every corner, at 141.63 us (tt), 211.95 us (slow) and 71.32 us (fast), each about 9 ns after a rising clock edge (signoff sim with the settings changed, schematic), so neither is taken.
 - **Stops at the reset release.** In the signoff run of build d1f34f5 the zero run at tt and 70 C stopped 24.447 us in, 9.8 ns after edge 6, where the reset releases and the steering first leaves the dump, and zero samples 8 and 9 stopped about 10 ns after rising edges at 504.916 and 149.447 us. It is the steering stop of the notes above, now met at reltol 1e-4 with the logic clocked once a cycle.
-- **The steering latches were the cause of the stops.** Verilog-A probes on every node of the zero deck at tt, which stops at 24.447 us, showed the step at the reset release. The dn up-shifter's output rose through its weak pull-up over about 3 ns, and while it sat near mid-rail the cross-coupled NOR pair that drives the fine sink switches began to regenerate. In one 13 ps step the Newton iterates of its two gates swung between 0.3 and 1.2 V for eight iterations, and the ninth put one gate at 64 V and the other at -30 V, after which every node went to NaN. PSP has no voltage limiting, so nothing bounds such an iterate. The source branch node seen earlier at 12.7 V is driven by the same kind of latch. The steering gates are now feedforward. Each pair's gates take the control and its copy two inverters later (NAND pairs for the source, NOR pairs for the sink), which keeps one switch off before the other turns on without any feedback. The zero deck at tt then ran past 24.447 us (deck written by signoff sim, run by hand in ngspice, schematic).
+- **The steering latches were the cause of the stops.** Verilog-A probes on every node of the zero deck at tt, which stops at 24.447 us, showed the step at the reset release. The dn up-shifter's output rose through its weak pull-up over about 3 ns, and while it sat near mid-rail the cross-coupled NOR pair that drives the fine sink switches began to regenerate. In one 13 ps step the Newton iterates of its two gates swung between 0.3 and 1.2 V for eight iterations, and the ninth put one gate at 64 V and the other at -30 V, after which every node went to NaN. PSP has no voltage limiting, so nothing bounds such an iterate. The source branch node seen earlier at 12.7 V is driven by the same kind of latch. The steering gates are now feedforward. Each pair's gates take the control and its copy two inverters later (NAND pairs for the source, NOR pairs for the sink), which keeps one switch off before the other turns on without any feedback. The zero deck at tt then ran past 24.447 us (deck written by signoff sim, run by hand in ngspice, schematic). The CI run of build 2710641 ran all 32 whole-channel runs to their end, and make robustness ran 87 runs on the same circuits to their end. The points a cycle did not change (10825 against 10623 in the first 80 us of the real deck at slow), so the latches were not what makes the runs slow.
 - **Stability operating point lost again at tt.** With the sink main pair at 2.2u/16u, the stability bench at tt found no operating point from its .nodeset start (gmin, source stepping and the transient fallback failed). The transient fallback's point had out at -530 mV and the bench's lone OTA copy reading 0.006 uS, which first looked like a second operating point of the OTA. It was not. Run alone, each of the bench's four circuits converges, and only the 100 nA case fails, and only in the whole deck. Its 100 nA references were ideal sources with no compliance, and the solver's iterates drove isnk to tens of volts (vmax warnings from the cascode resistor). The references now come through mirrors of the bias block's units, and the deck sets rshunt to 1 TOhm, which carries under 3.3 pA. The bench then converges at every corner without the transient fallback (80.05, 79.72 and 80.00 deg at tt, slow and fast, signoff sim stability, schematic). With the mirrors alone, or with a .nodeset on the mirror nodes, it still failed at tt, and rshunt at 10 TOhm failed too.
 - **Zero count of -8 at the slow corner and 70 C.** The zero bench on the 10 nA range read a raw count of -8 (4.91 %FS), about -4.5 counts after the residue correction, against 0 at tt (signoff run, schematic). With the reset switch closed at the operating point (next note) the same bench reads 0 at slow and at fast (signoff sim, schematic). The run no longer starts with the OTA railed and C_int charged, which is the likely cause; it was not isolated further.
 - **Operating point through the transient fallback.** At the operating point the logic's reset output was still low, so the OTA had no DC feedback and its output railed; ngspice then found the point by its transient fallback, and at fast and 70 C the zero bench failed there (singular matrix at an rhigh end node). The reset switch is now driven by reset_int or a low rst_n through a kit nand2b cell in spice/channel.spice, so C_int is shorted at the operating point and every whole-channel deck finds a DC operating point.
