@@ -10,6 +10,8 @@ import sys
 import time
 import tomllib
 
+from build_state import build_state
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "crossings.md"
@@ -167,10 +169,7 @@ def collect(case, bench, block, rows, runs=WORK / "runs"):
 
 # RECORD
 def build_conditions(jobs):
-    build = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "signoff"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    build, dirty = build_state(ROOT, ("spice", "benches", "signoff"))
     return f"Build {build}{' with uncommitted circuit, bench or configuration changes' if dirty else ''}, " \
            f"schematic, {jobs} runs side by side."
 

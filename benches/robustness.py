@@ -7,6 +7,8 @@ import subprocess
 import sys
 import time
 
+from build_state import build_state
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "robustness"
 RECORD = ROOT / "doc" / "robustness.md"
@@ -141,10 +143,7 @@ def collect_case(case, seconds=None):
 
 
 def build_conditions(jobs, sample_jobs=1):
-    build = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches", "rtl"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    build, dirty = build_state(ROOT, ("spice", "benches", "rtl"))
     return f"Build {build}{' with uncommitted circuit or bench changes' if dirty else ''}, schematic, " \
            f"{jobs} {'case' if jobs == 1 else 'cases'} side by side" + \
            (f", {sample_jobs} runs side by side within a mismatch case." if sample_jobs > 1 else ".")
