@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 
 import pytest
@@ -48,10 +49,12 @@ def test_logic_counts_once_per_clock_cycle(tmp_path):
     assert bridge, "spice/channel.spice has no logic_in bridge"
     vvp = os.path.abspath(os.path.join(ROOT, "build", "rtl", "conversion.vvp"))
     assert os.path.exists(vvp), "run make first"
+    # ngspice lowercases the deck, so the logic is passed as a local copy with a lowercase name.
+    shutil.copy(vvp, tmp_path / "conversion.vvp")
     first, last = TEDGE + 60.5 * PERIOD, TEDGE + 70.5 * PERIOD
     measures = "\n".join(f"meas tran {label}{bit} find v(c{bit}) at={at:.9e}"
                          for label, at in (("a", first), ("b", last)) for bit in range(BITS))
-    deck = DECK.format(period=PERIOD, tedge=TEDGE, bridge=bridge.group(0), vvp=vvp, stop=f"{last + 1e-6:.9e}",
+    deck = DECK.format(period=PERIOD, tedge=TEDGE, bridge=bridge.group(0), vvp="./conversion.vvp", stop=f"{last + 1e-6:.9e}",
                        digital=" ".join(f"d_count{bit}" for bit in reversed(range(BITS))),
                        analog=" ".join(f"c{bit}" for bit in reversed(range(BITS))), measures=measures)
     (tmp_path / "bridge.sp").write_text(deck)
