@@ -1,6 +1,6 @@
 BUILD := build
 
-.PHONY: all rtl osdi tables test signoff robustness crossings clean
+.PHONY: all rtl osdi tables test signoff robustness crossings release-sweep clean
 
 all: rtl osdi
 
@@ -35,6 +35,9 @@ robustness: rtl osdi
 
 crossings: rtl osdi
 	python3 benches/crossings.py
+
+release-sweep: rtl osdi
+	python3 benches/release_sweep.py
 
 clean:
 	rm -rf $(BUILD)

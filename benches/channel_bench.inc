@@ -1,11 +1,15 @@
 * WHOLE-CHANNEL BENCH
 * Shared by the conversion decks, which set the electrode, stimulus and range parameters first.
 * Edge k of clk rises at tedge + k*period. rst_n releases the loop at edge 6, the 32 settle cycles end at
-* edge 38, and the window runs from the rising phi edge at edge 39 for 256 cycles.
+* edge 38, and the window runs for 256 cycles from the rising phi edge at edge first_edge + phi_lag, which
+* the deck sets. phi runs from the start, so phi_lag places the reset release in the phi period.
 
 .param period=3.90625u tedge=1u
 .param window=256 first_edge=39 phi_delay=10n
-.param tstart={tedge + first_edge*period + phi_delay}
+.param window_edge={first_edge + phi_lag}
+.param phi_first={window_edge - 64*floor(window_edge/64)} $ first phi edge, in cycles
+.param phi_start={dvdd*(floor(window_edge/64) - 2*floor(window_edge/128))} $ phi at the start
+.param tstart={tedge + window_edge*period + phi_delay}
 .param tend={tstart + window*period}
 .param tstop={tend + 2*period}
 .param omega={2*3.141592653589793*256k/128}
@@ -20,7 +24,7 @@ ciref iref 0 1p
 * Each comes through 1 kOhm with 5 ns edges. phi moves 10 ns after the clock edge, as from a stimulus generator.
 vclk clk_source 0 pulse(0 {dvdd} {tedge} 5n 5n {period/2-5n} {period})
 rclk clk_source clk 1k
-vphi phi_source 0 pulse(0 {dvdd} {tedge + first_edge*period + phi_delay} 5n 5n {64*period-5n} {128*period})
+vphi phi_source 0 pulse({phi_start} {dvdd - phi_start} {tedge + phi_first*period + phi_delay} 5n 5n {64*period-5n} {128*period})
 rphi phi_source phi 1k
 
 * ngspice can land on a clock corner through an XSPICE temporary breakpoint without marking it as a
@@ -31,7 +35,7 @@ rphi phi_source phi 1k
 nguard_clk clk edge_guard_clk
 nguard_phi phi edge_guard_phi
 .model edge_guard_clk edge_guard first={tedge} spacing={period/2} after=20n step=0.5n
-.model edge_guard_phi edge_guard first={tedge + first_edge*period + phi_delay} spacing={64*period} after=20n step=0.5n
+.model edge_guard_phi edge_guard first={tedge + phi_first*period + phi_delay} spacing={64*period} after=20n step=0.5n
 
 vrst rst_source 0 pwl(0 0 {tedge + 5.5*period} 0 {tedge + 5.5*period + 5n} {dvdd})
 rrst rst_source rst_n 1k

@@ -3,9 +3,10 @@ Jinloq counter-electrode excursion, 100 nA at 2 kHz, phi edges on the current pe
 .include ../spice/phase_gen.spice
 .param iref_na=100 range_bit=0 full_scale_na=100
 .param amp_mv=68.94 lead_deg=45 rs=100k rm=1meg cm=100p
+.param phi_lag=0
 .include channel_bench.inc
 .model conversion_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conversion.vvp"]
-.param settled={tedge + first_edge*period} measured={tedge + (first_edge + 128)*period}
+.param settled={tedge + window_edge*period} measured={tedge + (window_edge + 128)*period}
 
 * ELECTRODE BIAS
 * The working-electrode bias draws its 1 nA from vcm.

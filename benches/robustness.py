@@ -35,7 +35,21 @@ def bench_timing(bench_inc):
 
 
 PERIOD_US, TEDGE_US, FIRST_EDGE = bench_timing((ROOT / "benches" / "channel_bench.inc").read_text())
-TSTOP_US = TEDGE_US + (FIRST_EDGE + WINDOW_CYCLES + 2) * PERIOD_US + 0.01
+
+
+def phi_lag(deck):
+    """Cycles by which the deck's window edge trails the first edge that the settle allows."""
+    found = re.findall(r"^\.param phi_lag=(\d+)\s*$", deck, re.M)
+    if len(found) != 1:
+        raise ValueError("deck does not set phi_lag once")
+    return int(found[0])
+
+
+def stop_us(lag=0, window=WINDOW_CYCLES):
+    return TEDGE_US + (FIRST_EDGE + lag + window + 2) * PERIOD_US + 0.01
+
+
+TSTOP_US = stop_us()
 
 
 # RUN RECORDS
@@ -90,24 +104,26 @@ def write_cases(corners):
             (benches / f"{name}.sp").write_text(deck)
             for corner in corners:
                 cases.append({"bench": name, "deck": "real", "corner": corner, "phi": label,
-                              "case": f"lead {lead} deg", "order": lead, "samples": None})
+                              "case": f"lead {lead} deg", "order": lead, "samples": None,
+                              "target_us": stop_us(phi_lag(deck))})
     name = "zero_128"
     deck = deck_text((ROOT / "benches" / "zero.sp").read_text(), "channel_bench_128.inc")
     (benches / f"{name}.sp").write_text(deck)
     for corner in corners:
         cases.append({"bench": name, "deck": "zero", "corner": corner, "phi": "2 kHz",
-                      "case": f"70 C, samples 1 to {ZERO_SAMPLES}", "order": 0, "samples": ZERO_SAMPLES})
+                      "case": f"70 C, samples 1 to {ZERO_SAMPLES}", "order": 0, "samples": ZERO_SAMPLES,
+                      "target_us": stop_us(phi_lag(deck))})
     return cases
 
 
-def write_config(cases):
+def write_config(cases, work=WORK):
     project = (ROOT / "signoff" / "jinloq.toml").read_text()
     head = project.split("# WHOLE CHANNEL")[0]
     lines = [head.rstrip(), ""]
     for name in sorted({case["bench"] for case in cases}):
-        lines += ["[[bench]]", f'name = "{name}"', f'deck = "build/robustness/benches/{name}.sp"',
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{(work / "benches").relative_to(ROOT)}/{name}.sp"',
                   "minutes = 60", ""]
-    config = WORK / "robustness.toml"
+    config = work / f"{work.name}.toml"
     config.write_text("\n".join(lines))
     return config
 
@@ -135,7 +151,7 @@ def collect_case(case, seconds=None):
     results = []
     for log in logs:
         try:
-            end, reached = end_time_us(log.read_text(errors="replace"))
+            end, reached = end_time_us(log.read_text(errors="replace"), case["target_us"])
         except ValueError:
             end, reached = None, False
         results.append(dict(case, run=log.parent.name, end_us=end, reached=reached, seconds=seconds))
@@ -170,7 +186,7 @@ def write_record(results, conditions):
         seconds = f"{result['seconds']:.0f}" if result["seconds"] is not None else "not timed"
         state = {True: "yes", False: "no", None: "not run"}[result["reached"]]
         lines.append(f"| {result['deck']} | {result['corner']} | {result['phi']} | {result['case']} | "
-                     f"{result['run']} | {end} | {TSTOP_US:.3f} | "
+                     f"{result['run']} | {end} | {result['target_us']:.3f} | "
                      f"{state} | {seconds} |")
     RECORD.write_text("\n".join(lines) + "\n")
 

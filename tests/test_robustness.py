@@ -58,3 +58,13 @@ def test_lead_variant_of_the_real_deck():
     assert ".include ../../../spice/channel.spice" in deck
     with pytest.raises(ValueError):
         robustness.deck_text(read("zero.sp").replace("lead_deg=0 ", ""), "x.inc", 30)
+
+
+def test_target_follows_the_deck_phi_lag():
+    assert robustness.phi_lag(read("real.sp")) == 0
+    assert robustness.phi_lag(read("zero.sp")) == 8
+    assert robustness.stop_us(16) == pytest.approx(robustness.TSTOP_US + 16 * 3.90625)
+    with pytest.raises(ValueError):
+        robustness.phi_lag(read("real.sp").replace(".param phi_lag=0\n", ""))
+    with pytest.raises(ValueError):
+        robustness.phi_lag(read("real.sp") + ".param phi_lag=8\n")
