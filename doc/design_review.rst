@@ -19,12 +19,12 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt prints both counts. On build d1f34f5 with IREF at 100 nA the corrected count is 57.08 (signoff run on a clean clone), and with IREF and the readout's full scale at 105 nA it is 54.09 (the same deck written by signoff sim, run by hand, schematic). They differ by 2.99 counts against the 2.75 that the 5% step explains, within the 0.3 allowed (W2).
+     - real bench at tt prints both counts. On build d1f34f5 with IREF at 100 nA the corrected count is 57.08 (signoff run on a clean clone), and with IREF and the readout's full scale at 105 nA it was 54.09 (the same deck written by signoff sim, run by hand, schematic), 2.99 counts apart. Rerun on build a5e2696 (hand run of a variant of the real deck, schematic): 55.83 at 105 nA (raw count 56) against 57.08 at 100 nA, 1.25 counts apart against the 2.75 that the 5% step explains. The pair misses the 0.3 allowed (W2), the cause is not found, and it is listed as pending (iref_step).
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
      - The decision is registered in the capacitor's frame with the phi sampled at the strobe, the steering is formed from the live phi, and the window opens on a rising phi edge.
-     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. The zero bench at 70 C on transistors reads a raw count of 0 at tt, slow and fast, with corrected counts of -0.02, 2.04 and -0.10 (signoff sim of this build, schematic), where the earlier build read -8 at slow and failed its operating point at fast; a sweep of the release phase on transistors was not run.
+     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. On transistors, make release-sweep (doc/release_sweep.md) runs the zero deck at tt and 70 C with phi running from the start and the reset release stepped through one phi period in 16 steps of 8 cycles (schematic). Every run reached its end. The raw count is 0 in 11 phases and plus or minus 2 (1.23% FS) in 5, and the corrected count lies between -0.343 and 0.279. The worst phase, phi_lag 8 (count -2, corrected -0.343), is the zero deck's release in CI.
    * - R3
      - The electrode current flowed through the vcm divider, which moved vcm by 40 to 115 mV and X with it.
      - serious
@@ -34,7 +34,7 @@ was eased for any of them.
      - The unused source or sink current had no return, so the coarse branches' common node swung to a rail at each steering change.
      - serious
      - The bias block has a dump follower of vcm that sinks and sources 100 nA.
-     - excursion bench: the dump sits up to 59, 42 and 73 mV from vcm at tt, slow and fast (signoff sim of this build, schematic), over the 50 mV budget at tt and fast; listed as pending.
+     - excursion bench: the dump peaks at 61.5, 44.7 and 75.1 mV from vcm at tt, slow and fast (CI run of build 2710641, schematic), over the 50 mV budget at tt and fast. The peaks come at steering edges. With 100 nA sourced or sunk the DC offset is 24, 22 and 27 mV (ranges bench, signoff sim of build a18cb09). A 0.5 pF cap_cmim on the dump gave peaks of 30.9, 28.4 and 35.3 mV with the CE excursion unchanged (9.76, 7.02 and 13.54 mV, hand runs of a variant of the excursion deck, 392 CPU-s at fast by /usr/bin/time). It is not in this build, because it has not been through the robustness sweep and a 1 pF capacitor there once stopped a run (doc/failures.md). Listed as pending (dump_budget).
    * - R5
      - The stability bench had no DC operating point, so the AC sweep linearised a saturated OTA.
      - serious
@@ -84,7 +84,7 @@ was eased for any of them.
      - Sixteen settle cycles are too few on the 10 nA range with a large comparator offset and a quadrature current, which gives a count near 8 (4.9% FS).
      - serious
      - The settle lasts 32 cycles, and the window opens on the first rising phi edge after it.
-     - Icarus test with 12.8 steps of offset and 0.9 of full scale in quadrature, released 34 cycles before a rising phi edge, so that the window opens right after the settle: count -2 against an ideal of 0 (a raw count moves in steps of 2). The same case reads -4 with 24 settle cycles and -8 with 16. Not run on transistors.
+     - Icarus test with 12.8 steps of offset and 0.9 of full scale in quadrature, released 34 cycles before a rising phi edge, so that the window opens right after the settle: count -2 against an ideal of 0 (a raw count moves in steps of 2). The same case reads -4 with 24 settle cycles and -8 with 16. On transistors (benches/settle_offset.sp, signoff sim at slow, schematic) 9 nA in quadrature with phi on the 10 nA range and a -22 mV threshold shift on the comparator's reference-side input, beside the tap's own 7.0 mV at the decision, so 29 mV or about 15 charge steps of 1.95 mV in all: count -2 against an ideal of 0.07, corrected -0.26.
    * - S4
      - The residue correction had the wrong sign for the counter's sense, so model agreement could pass on a 1.8% error.
      - serious
@@ -100,6 +100,13 @@ was eased for any of them.
      - minor
      - phi lags the stimulus by 45 degrees in the excursion bench, so its edges fall on the current peaks.
      - benches/excursion.sp runs with lead_deg = 45.
+
+Budgets of the plan
+-------------------
+
+- The avdd current is 5.82 uA at tt with iref included (CI run of build 2710641, schematic), under the plan's 6.5 uA and the 12 uA row.
+- The bias block draws 1.29, 0.93 and 1.87 uA at tt, slow and fast (ranges bench, signoff sim of build a18cb09, schematic), over its 1.5 uA at fast. The three rhigh dividers (vcm, the comparator tap and the follower's replica) draw most of it at 3.6 V with rhigh at bcs. Larger dividers would slow the references, whose start-up is already near its row at slow, so the budget stays missed and listed (bias_budget).
+- The dump's offset is in R4.
 
 Review of the first whole channel
 =================================
