@@ -7,7 +7,7 @@ import sys
 
 from build_state import build_state
 from count import figures, read_values
-from robustness import PERIOD_US, ROOT, deck_text, write_config
+from robustness import PERIOD_US, ROOT, deck_text, phi_lag, write_config
 
 WORK = ROOT / "build" / "release_sweep"
 RECORD = ROOT / "doc" / "release_sweep.md"
@@ -20,9 +20,8 @@ RELEASE_TO_WINDOW = 33  # cycles from the rst_n release to the window edge at ph
 
 # VARIANT DECKS
 def variant(deck, lag):
-    text, count = re.subn(r"^\.param phi_lag=\d+\s*$", f".param phi_lag={lag}", deck, flags=re.M)
-    if count != 1:
-        raise ValueError("deck does not set phi_lag once")
+    phi_lag(deck)
+    text = re.sub(r"^\.param phi_lag=\d+\s*$", f".param phi_lag={lag}", deck, flags=re.M)
     return deck_text(text, "../../../benches/channel_bench.inc")
 
 
@@ -50,20 +49,24 @@ def run_case(config, case):
     return collect_case(case)
 
 
+def no_count(case):
+    return dict(case, count=None, corrected=None, offset_pct=None)
+
+
 def result_of(case, log_text):
     """Raw and corrected count of one run; a run without a finished count has none."""
     try:
         values = read_values(log_text)
         results = figures(values)
     except ValueError:
-        return dict(case, count=None, corrected=None, offset_pct=None)
+        return no_count(case)
     return dict(case, count=int(values["count"]), corrected=results["corrected"], offset_pct=results["offset_pct"])
 
 
 def collect_case(case):
     logs = sorted((run_folder(case) / "spec" / case["bench"]).glob("*/run.log"))
     if len(logs) != 1:
-        return dict(case, count=None, corrected=None, offset_pct=None)
+        return no_count(case)
     return result_of(case, logs[0].read_text(errors="replace"))
 
 
