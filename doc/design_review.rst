@@ -24,7 +24,7 @@ was eased for any of them.
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
      - The decision is registered in the capacitor's frame with the phi sampled at the strobe, the steering is formed from the live phi, and the window opens on a rising phi edge.
-     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. On transistors, make release-sweep (doc/release_sweep.md) runs the zero deck at tt and 70 C with phi running from the start and the reset release stepped through one phi period in 16 steps of 8 cycles (schematic). Every run reached its end. The raw count is 0 in 11 phases and plus or minus 2 (1.23% FS) in 5, and the corrected count lies between -0.343 and 0.279. The worst phase, phi_lag 8 (count -2, corrected -0.343), is the zero deck's release in CI. At that phase the zero bench (signoff sim of build a5e2696, schematic) reads raw counts of -2, 2 and 0 at tt, slow and fast, all within the 2% row, and the 11 mismatch samples that had finished when this was written reached their end with corrected counts of -0.34 to 0.37. The stretch row is missed at tt and slow.
+     - Icarus test: residue within 3 steps over all nsel runs, corrected count equal to the ideal within 0.01 count, and the test fails with the decision or steering frame swapped. On transistors, make release-sweep (doc/release_sweep.md) runs the zero deck at tt and 70 C with phi running from the start and the reset release stepped through one phi period in 16 steps of 8 cycles (schematic). Every run reached its end. The raw count is 0 in 11 phases and plus or minus 2 (1.23% FS) in 5, and the corrected count lies between -0.343 and 0.279. The worst phase, phi_lag 8 (count -2, corrected -0.343), is the zero deck's release in CI. At that phase the zero bench (signoff sim of build a5e2696, schematic) reads raw counts of -2, 2 and 0 at tt, slow and fast, all within the 2% row, and 20 mismatch samples at each of the three corners all reached their end, with corrected counts of -0.42 to 0.37 and a sigma of 0.091 to 0.115 %FS (zero_sigma). The stretch row is missed at tt and slow.
    * - R3
      - The electrode current flowed through the vcm divider, which moved vcm by 40 to 115 mV and X with it.
      - serious
