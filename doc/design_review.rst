@@ -19,7 +19,7 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt prints both counts. On build d1f34f5 with IREF at 100 nA the corrected count is 57.08 (signoff run on a clean clone), and with IREF and the readout's full scale at 105 nA it was 54.09 (the same deck written by signoff sim, run by hand, schematic), 2.99 counts apart. Rerun on build a5e2696 (hand run of a variant of the real deck, schematic): 55.83 at 105 nA (raw count 56) against 57.08 at 100 nA, 1.25 counts apart against the 2.75 that the 5% step explains. The pair misses the 0.3 allowed (W2), the cause is not found, and it is listed as pending (iref_step).
+     - real bench at tt prints both counts. The IREF step runs as two hand decks, electrode_real (100 nA) and iref_step (IREF and the readout's full scale at 105 nA), which also write the electrode's nodes for benches/electrode_charge.py (signoff sim of build dc2a02e at tt, schematic, 574 and 581 CPU-s by /usr/bin/time). The corrected counts are 57.08 and 55.83, 1.25 counts apart against the 2.72 that the step explains (full scales 99.98 and 104.99 nA, ranges bench and a variant of it at 105 nA). In both runs the corrected count equals the electrode's charge over the window within 0.08 count, so the loop's accounting holds. The miss is in the electrode's charge, -0.57 and +0.84 counts from the ideal, and ce's deviation from vcm through the electrode accounts for all of it (-0.56 and +0.86). ce sits 1.3 mV above vcm while the source is steered to it and 3.3 mV below while the sink is, which is the 100 nA packet over the OTA's Gm of about 43 uS, and the electrode's 100 kOhm series path draws that back at the clock's rates. The error therefore follows the decision pattern, and any change of the run draws a new one (on build d1f34f5 the same pair was 2.99 apart). Three attempts with the integrator's tail changed (hand runs of the real deck pair at tt, schematic): the tail as built (3.1 uA) gives 1.25 apart; a tail of 6.2 uA gives 57.68 and 55.09, 2.59 apart and within 0.3, but draws 8.95 uA of avdd against the 7 uA budget; a tail of 4.2 uA gives 59.12 and 54.93, 4.19 apart, at 6.93 uA. A pattern error under 0.15 count needs ce to move 5 to 10 times less with each packet, for example through a two-stage integrator whose first stage carries only the Miller current. Listed as pending (iref_step) with the figure of the circuit as built.
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
@@ -139,12 +139,12 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - The corrected count at tt was 2.4 counts above the ideal, and simulator settings moved it by 5.2 counts at fast.
      - serious
      - The source was the logic's input bridge, whose unknown band between two thresholds clocked the logic twice a cycle, so the window closed after one period of phi. The bridge has one threshold at half of dvdd, and tests/test_cosim_bridge.py checks that ten cycles move the count by ten.
-     - CI run of build 2710641: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, as in the signoff run of build d1f34f5, and -57.50, -57.93 and -57.59 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error is gain (-1.2%), not phase (hand runs of decks written by signoff sim). The gain error was not traced further.
+     - CI run of build 2710641: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, as in the signoff run of build d1f34f5, and -57.50, -57.93 and -57.59 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error was read as gain (-1.2%), not phase (hand runs of decks written by signoff sim). It is not a gain. The electrode audit of R1 shows the count's error following the decision pattern, -0.57 counts at 100 nA and +0.84 at 105 nA, from ce moving with each packet.
    * - V4
      - A whole real run took 25.5 CPU-minutes at tt, with about 400 of its 460 time points a cycle in the 40 ns after the two clock edges.
      - serious
      - The window opens on the first rising phi edge after 32 settle cycles, so a run is 297 cycles instead of 344. Looser tolerances were measured and not taken, because they stop the runs.
-     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores) and 22.6 minutes with the feedforward steering gates (build 2710641, six runs on 8 cores), so the latches were not where the points go. The CI run of build 2710641 on a clean clone took 5331 s on 8 cores, against the 30-minute aim and the 60-minute limit.
+     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores) and 22.6 minutes with the feedforward steering gates (build 2710641, six runs on 8 cores), so the latches were not where the points go. The CI run of build 2710641 on a clean clone took 5331 s on 8 cores, against the 30-minute aim and the 60-minute limit. The CI run that landed build 3b41f5d took 2354 s, under the 60-minute limit and over the 30-minute aim. Listed as pending (cpu_budget).
    * - V5
      - The decks found their operating point only through ngspice's transient fallback.
      - serious
@@ -174,7 +174,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
      - serious
      - The count is judged against N (2/pi) A cos(theta) / I_FS with the corner's full scales, and R1 steps IREF by 5%.
-     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.10, 0.30 and 0.06 counts, within the 0.8 allowed (CI run of build 2710641). The IREF step of R1 moves the corrected count by 2.99 counts against 2.75 (R1).
+     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.10, 0.30 and 0.06 counts, within the 0.8 allowed (CI run of build 2710641). The IREF step of R1 moves the corrected count by 1.25 counts against 2.72, because the count carries an error of about one count that follows the decision pattern (R1, pending).
    * - W3
      - A slow comparator tap drifts into the window, and the start-up figure watched vcm and the bias currents only.
      - serious
