@@ -134,7 +134,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - Whole-channel runs stopped with a time step too small at clock edges.
      - serious
      - Two causes were found. A pulse source loses its next corner when ngspice reaches a corner through an XSPICE breakpoint, and the guard on the clock and phi (benches/edge_guard.va) holds the step at 0.5 ns for 20 ns after each edge. The other cause was the steering gates. Each switch pair was driven by a cross-coupled NAND or NOR pair, and when its input from the up-shifter rose slowly through mid-rail, the pair's Newton iterates swung for eight iterations and then left the rails by tens of volts (PSP has no voltage limiting), after which the run ended in NaN. The steering gates are now feedforward. Each pair's gates take the control and its copy two inverters later, so one switch is still off before the other turns on.
-     - Hand runs of decks written by signoff sim for build 2710641 (schematic): the zero run at tt and 70 C and zero samples 8 and 9, which stopped on build d1f34f5 at 24.447, 504.916 and 149.447 us, now reach their end with raw counts of 0 (corrected 0.013, -0.19 and -0.055), and the real runs at tt, slow and fast reach their end with corrected counts of 57.078, 58.149 and 57.213 (57.08, 58.15 and 57.21 with the latches). make robustness (doc/robustness.md) on the same circuits: 87 of its 111 planned runs were made, 64 cycles into the window, and every one reached its end. They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt and fast, and the zero deck at 70 C with mismatch samples 1 to 13 at tt, slow and fast. The real deck at slow was not run. The CI run of build 2710641 ran all 32 whole-channel runs to their end, the 20 zero samples among them.
+     - Hand runs of decks written by signoff sim for build 2710641 (schematic): the zero run at tt and 70 C and zero samples 8 and 9, which stopped on build d1f34f5 at 24.447, 504.916 and 149.447 us, now reach their end with raw counts of 0 (corrected 0.013, -0.19 and -0.055), and the real runs at tt, slow and fast reach their end with corrected counts of 57.078, 58.149 and 57.213 (57.08, 58.15 and 57.21 with the latches). make robustness (doc/robustness.md) on the same circuits, run on builds 3b41f5d and dc2a02e with phi running from the start and the zero deck at its worst release phase: all 111 planned runs were made, 64 cycles into the window, and every one reached its end. They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with mismatch samples 1 to 13 at each corner. The CI run of build 2710641 ran all 32 whole-channel runs to their end, the 20 zero samples among them.
    * - V3
      - The corrected count at tt was 2.4 counts above the ideal, and simulator settings moved it by 5.2 counts at fast.
      - serious
@@ -169,7 +169,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - A stall sweep that never reaches the window leaves out the cases where the stalls sit.
      - serious
      - make robustness runs every case 64 cycles into its window, with phi at 2 kHz and 1 kHz, at every corner, and the zero deck at 70 C with mismatch samples 1 to 13.
-     - 87 of the 111 planned runs made, all to their end, on the circuits of build 2710641 (V2). The real deck at slow was not run.
+     - All 111 planned runs made, and all reached their end (V2).
    * - W2
      - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
      - serious
