@@ -19,7 +19,7 @@ was eased for any of them.
      - The count is a sum of plus or minus ones, so it moves in steps of 2 (1.23% FS at N = 256). Model agreement and zero offset judged on raw counts fail on one flipped decision.
      - serious
      - Benches print the residue-corrected count beside the raw count. model_agreement and zero_sigma use it. The zero budget is a raw count of 0 or plus or minus 2.
-     - real bench at tt prints both counts. The IREF step runs as two hand decks, electrode_real (100 nA) and iref_step (IREF and the readout's full scale at 105 nA), which also write the electrode's nodes for benches/electrode_charge.py (signoff sim of build dc2a02e at tt, schematic, 574 and 581 CPU-s by /usr/bin/time). The corrected counts are 57.08 and 55.83, 1.25 counts apart against the 2.72 that the step explains (full scales 99.98 and 104.99 nA, ranges bench and a variant of it at 105 nA). In both runs the corrected count equals the electrode's charge over the window within 0.08 count, so the loop's accounting holds. The miss is in the electrode's charge, -0.57 and +0.84 counts from the ideal, and ce's deviation from vcm through the electrode accounts for all of it (-0.56 and +0.86). ce sits 1.3 mV above vcm while the source is steered to it and 3.3 mV below while the sink is, which is the 100 nA packet over the OTA's Gm of about 43 uS, and the electrode's 100 kOhm series path draws that back at the clock's rates. The error therefore follows the decision pattern, and any change of the run draws a new one (on build d1f34f5 the same pair was 2.99 apart). Three attempts with the integrator's tail changed (hand runs of the real deck pair at tt, schematic): the tail as built (3.1 uA) gives 1.25 apart; a tail of 6.2 uA gives 57.68 and 55.09, 2.59 apart and within 0.3, but draws 8.95 uA of avdd against the 7 uA budget; a tail of 4.2 uA gives 59.12 and 54.93, 4.19 apart, at 6.93 uA. A pattern error under 0.15 count needs ce to move 5 to 10 times less with each packet, for example through a two-stage integrator whose first stage carries only the Miller current. Listed as pending (iref_step) with the figure of the circuit as built.
+     - real bench at tt prints both counts. The IREF step runs as two hand decks, electrode_real (100 nA) and iref_step (IREF and the readout's full scale at 105 nA), which also write the electrode's nodes for benches/electrode_charge.py (signoff sim of build dc2a02e at tt, schematic, 574 and 581 CPU-s by /usr/bin/time). The corrected counts are 57.08 and 55.83, 1.25 counts apart against the 2.75 that the step explains (ideal counts 57.65 and 54.90, with full scales of 99.98 and 104.99 nA in the ranges bench and a variant of it at 105 nA). In both runs the corrected count equals the electrode's charge over the window within 0.08 count, so the loop's accounting holds. The miss is in the electrode's charge, -0.57 and +0.84 counts from the ideal, and ce's deviation from vcm through the electrode accounts for all of it (-0.56 and +0.86). ce sits 1.3 mV above vcm while the source is steered to it and 3.3 mV below while the sink is, which is the 100 nA packet over the OTA's Gm of about 43 uS, and the electrode's 100 kOhm series path draws that back at the clock's rates. The error therefore follows the decision pattern, and any change of the run draws a new one (on build d1f34f5 the same pair was 2.99 apart). Three attempts with the integrator's tail changed (hand runs of the real deck pair at tt, schematic): the tail as built (3.1 uA) gives 1.25 apart; a tail of 6.2 uA gives 57.68 and 55.09, 2.59 apart and within 0.3, but draws 8.95 uA of avdd against the 7 uA budget; a tail of 4.2 uA gives 59.12 and 54.93, 4.19 apart, at 6.93 uA. A pattern error under 0.15 count needs ce to move 5 to 10 times less with each packet, for example through a two-stage integrator whose first stage carries only the Miller current. Listed as pending (iref_step) with the figure of the circuit as built.
    * - R2
      - A decision taken before a phi edge and applied after it pushes the wrong way, so the residue grows to two steps and the zero count reaches 2.45% FS.
      - serious
@@ -174,7 +174,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - Judging the count against the nominal ideal can pass an unexplained error and fail a real full-scale shift.
      - serious
      - The count is judged against N (2/pi) A cos(theta) / I_FS with the corner's full scales, and R1 steps IREF by 5%.
-     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.10, 0.30 and 0.06 counts, within the 0.8 allowed (CI run of build 2710641). The IREF step of R1 moves the corrected count by 1.25 counts against 2.72, because the count carries an error of about one count that follows the decision pattern (R1, pending).
+     - Against the ranges bench's full scales at each corner (99.98, 99.93 and 99.91 nA on the 100 nA range), the corrected real counts are 0.58, 0.46 and 0.49 counts from N (2/pi) A cos(theta) / I_FS and the quadrature counts 0.10, 0.30 and 0.06 counts, within the 0.8 allowed (CI run of build 2710641). The IREF step of R1 moves the corrected count by 1.25 counts against 2.75, because the count carries an error of about one count that follows the decision pattern (R1, pending).
    * - W3
      - A slow comparator tap drifts into the window, and the start-up figure watched vcm and the bias currents only.
      - serious

@@ -60,7 +60,7 @@ Other figures:
 - A whole real run at slow takes 22.6 minutes of CPU with six runs on 8 cores (hand run of the deck written by signoff sim), against the 5-minute target.
 - The zero deck at tt with the reset release stepped through one phi period in 16 steps reads raw counts of 0 or plus or minus 2 and corrected counts of -0.343 to 0.279 (doc/release_sweep.md). The zero bench runs at the worst of these phases.
 - With a comparator offset of about 15 charge steps and 9 nA in quadrature on the 10 nA range, the channel reads -2 at slow against an ideal of 0.07 (benches/settle_offset.sp, hand run, schematic).
-- With IREF and the readout's full scale at 105 nA the real deck at tt reads 55.83 corrected, 1.25 counts below the 100 nA run, where the 5% step explains 2.72 (hand decks electrode_real and iref_step, schematic). The loop's charge accounting holds to 0.08 count. The rest is the electrode's charge, which ce's 1.3 mV or -3.3 mV offset during each packet moves by about one count with the decision pattern (benches/electrode_charge.py). This is listed as pending.
+- With IREF and the readout's full scale at 105 nA the real deck at tt reads 55.83 corrected, 1.25 counts below the 100 nA run, where the 5% step explains 2.75 (hand decks electrode_real and iref_step, schematic). The loop's charge accounting holds to 0.08 count. The rest is the electrode's charge, which ce's 1.3 mV or -3.3 mV offset during each packet moves by about one count with the decision pattern (benches/electrode_charge.py). This is listed as pending.
 - Each block's bench meets its row at five crossings of process, supply, temperature and passives (doc/crossings.md).
 - make robustness ran all 111 of its planned whole-channel runs on these circuits, 64 cycles into the window, at tt, slow and fast, and every one reached its end (doc/robustness.md).
 
