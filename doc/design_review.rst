@@ -139,7 +139,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - The corrected count at tt was 2.4 counts above the ideal, and simulator settings moved it by 5.2 counts at fast.
      - serious
      - The source was the logic's input bridge, whose unknown band between two thresholds clocked the logic twice a cycle, so the window closed after one period of phi. The bridge has one threshold at half of dvdd, and tests/test_cosim_bridge.py checks that ten cycles move the count by ten.
-     - CI run of build 2710641: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, as in the signoff run of build d1f34f5, and -57.50, -57.93 and -57.59 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error was read as gain (-1.2%), not phase (hand runs of decks written by signoff sim). It is not a gain. The electrode audit of R1 shows the count's error following the decision pattern, -0.57 counts at 100 nA and +0.84 at 105 nA, from ce moving with each packet.
+     - CI runs of builds 2710641 and d4ea2c1: corrected counts 57.08, 58.15 and 57.21 at tt, slow and fast, as in the signoff run of build d1f34f5, and -57.50, -57.93 and -57.59 in the quadrature bench against -57.59. The same tt deck at reltol 3e-5 gives the same corrected count to 0.001 (57.076, a hand run of the deck written by signoff sim). On build d5ba452 at tt, a current in phase with phi gives a corrected count of 80.48 against 81.49 and a current in quadrature gives -0.04 against 0, so the remaining error was read as gain (-1.2%), not phase (hand runs of decks written by signoff sim). It is not a gain. The electrode audit of R1 shows the count's error following the decision pattern, -0.57 counts at 100 nA and +0.84 at 105 nA, from ce moving with each packet.
    * - V4
      - A whole real run took 25.5 CPU-minutes at tt, with about 400 of its 460 time points a cycle in the 40 ns after the two clock edges.
      - serious
@@ -154,7 +154,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - The zero count read -8 at slow and 70 C.
      - serious
      - The operating point fix removed it. The earlier figure also came from the doubly clocked logic.
-     - Zero bench at 70 C, CI run of build 2710641: raw counts 0, 2 and 0 at tt, slow and fast (corrected 0.01, 0.12 and -0.04). zero_sigma: all 20 samples run, with corrected offsets of -0.16 to 0.21 %FS and a sigma of 0.090. The stretch row (0.5 %FS) is missed at slow.
+     - Zero bench at 70 C, CI run of build d4ea2c1 with the reset released at the worst phase of R2: raw counts -2, 2 and 0 at tt, slow and fast (corrected -0.34, 0.12 and 0.21). zero_sigma: all 20 samples run, with corrected offsets of -0.26 to 0.22 %FS and a sigma of 0.115. The stretch row (0.5 %FS) is missed at tt and slow, because the count moves in steps of 2 (pending key zero_stretch).
    * - V7
      - C_int was one cap_cmim past the kit's MIM.g area and its PCell's 8 pF.
      - serious
