@@ -57,17 +57,33 @@ def figures(values):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log")) as handle:
-        results = figures(read_values(handle.read()))
+# SCRIPT
+def run_folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def log_text():
+    with open(os.path.join(run_folder(), "run.log")) as handle:
+        return handle.read()
+
+
+def print_figures(results):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def run_script(main, name):
+    """Run a readout script's main; an unreadable or missing input exits non-zero."""
     try:
         main()
     except (OSError, ValueError) as error:
-        print(f"count: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main():
+    print_figures(figures(read_values(log_text())))
+
+
+if __name__ == "__main__":
+    run_script(main, "count")

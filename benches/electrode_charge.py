@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 import os
 import re
-import sys
 
 import numpy as np
 
 import count
-from count import CLOCK_HZ, ideal_count, read_values
 
 NEEDED = ("time", "v(we)", "v(membrane)", "v(ce)", "v(vcm)", "v(xchannel.phi1)", "v(xchannel.phi2)")
 READ_BEFORE = 30e-9  # the count readout reads the plates 30 ns before each window edge
@@ -27,12 +25,12 @@ def read_raw(path):
     points = re.search(r"^No\. Points:\s*(\d+)\s*$", header, re.M)
     if not (variables and points) or "Flags: real" not in header:
         raise ValueError("raw file header is not a real analysis")
-    count, length = int(variables.group(1)), int(points.group(1))
-    names = [line.split()[1] for line in header.split("Variables:\n", 1)[1].splitlines()[:count]]
+    width, length = int(variables.group(1)), int(points.group(1))
+    names = [line.split()[1] for line in header.split("Variables:\n", 1)[1].splitlines()[:width]]
     body = data[mark + len(b"Binary:\n"):]
-    if len(names) != count or len(body) != 8 * count * length:
+    if len(names) != width or len(body) != 8 * width * length:
         raise ValueError("raw file is truncated")
-    table = np.frombuffer(body, dtype="<f8").reshape(length, count)
+    table = np.frombuffer(body, dtype="<f8").reshape(length, width)
     vectors = {name.lower(): table[:, index] for index, name in enumerate(names)}
     missing = [name for name in NEEDED if name not in vectors]
     if missing:
@@ -52,12 +50,12 @@ def figures(vectors, values):
     """Electrode charge over the window in counts, in the capacitor's frame, with its error split."""
     time = vectors["time"]
     start = values["tstart"] - READ_BEFORE
-    end = start + values["window"] / CLOCK_HZ
+    end = start + values["window"] / count.CLOCK_HZ
     if time[0] > start - 50e-6 or time[-1] < end:
         raise ValueError("raw file does not span the window and 50 us before it")
     grid = np.arange(start - 50e-6, end, GRID)
     inside = grid >= start
-    step_charge = values["full_scale_na"] * 1e-9 / CLOCK_HZ
+    step_charge = values["full_scale_na"] * 1e-9 / count.CLOCK_HZ
 
     def frame(name):
         return np.interp(grid, time, vectors[name])
@@ -74,7 +72,7 @@ def figures(vectors, values):
     spectrum = np.fft.rfft(deviation) * admittance(values, hz)
     from_ce = chopped(np.fft.irfft(spectrum, len(grid)))
     from_ce_fast = chopped(np.fft.irfft(np.where(hz >= FAST_HZ, spectrum, 0), len(grid)))
-    ideal = ideal_count(values)
+    ideal = count.ideal_count(values)
     return {
         "electrode_counts": electrode,
         "electrode_ideal": ideal,
@@ -86,23 +84,16 @@ def figures(vectors, values):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    with open(os.path.join(folder, "run.log")) as handle:
-        text = handle.read()
-    values = read_values(text)
+    text = count.log_text()
+    values = count.read_values(text)
     found = re.findall(r"^tstart = (\S+)\s*$", text, re.M)
     if not found:
         raise ValueError("missing from the log: tstart")
     values["tstart"] = float(found[-1])
     results = count.figures(values)
-    results.update(figures(read_raw(os.path.join(folder, "electrode.raw")), values))
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    results.update(figures(read_raw(os.path.join(count.run_folder(), "electrode.raw")), values))
+    count.print_figures(results)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        print(f"electrode_charge: {error}", file=sys.stderr)
-        sys.exit(1)
+    count.run_script(main, "electrode_charge")
