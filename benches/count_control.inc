@@ -7,6 +7,7 @@
 + v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .control
 tran 1u $&tstop
+rusage time accept rejected traniter
 let last = length(time) - 1
 let count = 0
 let bit = 0

@@ -5,7 +5,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
 
 from build_state import build_state
 
@@ -22,6 +21,7 @@ ZERO_SAMPLES = 13  # covers samples 6, 7 and 12 (stopped on build 807a98d) and 8
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 ABORTED = re.compile(r"simulation\(s\) aborted|simulation interrupted", re.I)
 REACHED = re.compile(r"^count = -?\d+\s*$", re.M)
+CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def bench_timing(bench_inc):
@@ -63,9 +63,16 @@ def end_time_us(log_text, target_us=TSTOP_US):
     return target_us, True
 
 
+def cpu_seconds(log_text):
+    """ngspice's own analysis time of a finished run, in CPU seconds."""
+    found = CPU.findall(log_text)
+    if len(found) != 1:
+        raise ValueError("log does not give the analysis time once")
+    return float(found[0])
+
+
 # VARIANT DECKS
-BENCH_ANCHORS = ("{64*period-5n} {128*period}", "spacing={64*period}",
-                 "omega={2*3.141592653589793*256k/128}", ".param window=256 ")
+BENCH_ANCHORS = ("{64*period-5n} {128*period}", "omega={2*3.141592653589793*256k/128}", ".param window=256 ")
 
 
 def bench_text(bench_inc, phi_cycles):
@@ -74,7 +81,6 @@ def bench_text(bench_inc, phi_cycles):
         raise ValueError(f"channel_bench.inc no longer holds {missing}")
     half = phi_cycles // 2
     text = bench_inc.replace("{64*period-5n} {128*period}", f"{{{half}*period-5n}} {{{phi_cycles}*period}}")
-    text = text.replace("spacing={64*period}", f"spacing={{{half}*period}}")
     text = text.replace("256k/128}", f"256k/{phi_cycles}}}")
     return text.replace(".param window=256 ", f".param window={WINDOW_CYCLES} ")
 
@@ -139,22 +145,23 @@ def run_case(config, case, sample_jobs=1):
                "--out", str(run_folder(case)), "-j", str(jobs)]
     if case["samples"]:
         command += ["--samples", str(case["samples"]), "--at", "temp=70"]
-    start = time.monotonic()
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    return collect_case(case, time.monotonic() - start)
+    return collect_case(case)
 
 
-def collect_case(case, seconds=None):
+def collect_case(case):
     logs = sorted((run_folder(case) / "spec" / case["bench"]).glob("*/run.log"))
     if not logs:
-        return [dict(case, run="none", end_us=None, reached=None, seconds=seconds)]
+        return [dict(case, run="none", end_us=None, reached=None, cpu=None)]
     results = []
     for log in logs:
+        text = log.read_text(errors="replace")
         try:
-            end, reached = end_time_us(log.read_text(errors="replace"), case["target_us"])
+            end, reached = end_time_us(text, case["target_us"])
+            cpu = cpu_seconds(text) if reached else None
         except ValueError:
-            end, reached = None, False
-        results.append(dict(case, run=log.parent.name, end_us=end, reached=reached, seconds=seconds))
+            end, reached, cpu = None, False, None
+        results.append(dict(case, run=log.parent.name, end_us=end, reached=reached, cpu=cpu))
     return results
 
 
@@ -176,18 +183,18 @@ def write_record(results, conditions):
         f"{conditions} Each run goes {WINDOW_CYCLES} cycles into its window. "
         f"{made} of the {len(results)} planned runs were made, and {reached} of them reached their end.",
         "",
-        "| Deck | Corner | phi | Case | Run | End (us) | Target (us) | Reached | Wall time (s) |",
+        "| Deck | Corner | phi | Case | Run | End (us) | Target (us) | Reached | CPU (s) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in sorted(results, key=lambda r: (r["deck"], CORNERS.index(r["corner"]), r["phi"] != "2 kHz",
                                                  r["order"], [int(part) if part.isdigit() else part
                                                                 for part in re.split(r"(\d+)", r["run"])])):
         end = f"{result['end_us']:.3f}" if result["end_us"] is not None else "none"
-        seconds = f"{result['seconds']:.0f}" if result["seconds"] is not None else "not timed"
+        cpu = f"{result['cpu']:.0f}" if result["cpu"] is not None else "none"
         state = {True: "yes", False: "no", None: "not run"}[result["reached"]]
         lines.append(f"| {result['deck']} | {result['corner']} | {result['phi']} | {result['case']} | "
                      f"{result['run']} | {end} | {result['target_us']:.3f} | "
-                     f"{state} | {seconds} |")
+                     f"{state} | {cpu} |")
     RECORD.write_text("\n".join(lines) + "\n")
 
 

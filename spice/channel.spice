@@ -36,11 +36,14 @@ abridge_out [d_reset_int d_up d_dn d_rng d_done d_count13 d_count12 d_count11 d_
 .model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=0.5n fall_delay=0.5n
 .model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.5n t_fall=0.5n
 
-* The logic's outputs reach the analog blocks through kit buffers, as after synthesis.
 * The reset switch also closes straight from rst_n, so C_int is shorted whenever rst_n is low,
 * before the logic has seen a clock edge and at the operating point.
 xreset_gate reset_int reset_int_a rst_n dvdd vss sg13g2_nand2b_1
-xbuffer_up up up_a dvdd vss sg13g2_buf_1
-xbuffer_dn dn dn_a dvdd vss sg13g2_buf_1
-xbuffer_rng rng rng_a dvdd vss sg13g2_buf_1
+
+* LOGIC OUTPUT DRIVE
+* A kit flop's output stage stands in as its output resistance, because a buffer cell here
+* costs twelve devices at every Newton iteration and changes no row.
+rdrive_up up_a up 3k $ sg13g2_buf_1 pulling up at dvdd 1.08 V, slow
+rdrive_dn dn_a dn 3k $ as rdrive_up
+rdrive_rng rng_a rng 3k $ as rdrive_up
 .ends

@@ -18,14 +18,16 @@ xmpout pc pg spout avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ as the reference
 xmpbf pf isrc pc avdd sg13_hv_pmos w=0.5u l=48u ng=1 $ fine branch
 xmpbc pcs isrc pc avdd sg13_hv_pmos w=4.5u l=48u ng=9 $ nine coarse branches, one finger each
 
+* range switches, static within a conversion
+* On the 100 nA range the coarse branches join the fine one, so one pair steers all ten.
+xmpcr pf rngh pcs avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ coarse to the steered node, 100 nA range
+xmpcd dump rnghb pcs avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ coarse to the dump, 10 nA range
+
 * source steering
-xmpfx x gpfx pf avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small, for little charge on x
-xmpfd dump gpfd pf avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ as the x switch
-xmpcx x gpcx pcs avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ as the fine switch
-xmpcd dump gpcd pcs avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ as the fine switch
-* Half-size dummies on x, driven against the x switches, take back their gate charge.
-xmpfxd x gpfd x avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ half the x switch
-xmpcxd x gpcd x avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ half the x switch
+xmpx x gpx pf avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small, for little charge on x
+xmpd dump gpd pf avdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ as the x switch
+* A half-size dummy on x, driven against the x switch, takes back its gate charge.
+xmpxd x gpd x avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ half the x switch
 
 * SINK REFERENCE
 xrnref snref vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
@@ -41,13 +43,14 @@ xmnout nc ng snout vss sg13_hv_nmos w=2.2u l=16u ng=1 $ as the reference
 xmnbf nf isnk nc vss sg13_hv_nmos w=0.5u l=80u ng=1 $ fine branch
 xmnbc ncs isnk nc vss sg13_hv_nmos w=4.5u l=80u ng=9 $ nine coarse branches, one finger each
 
+* range switches, static within a conversion
+xmncr nf rnghb ncs vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ coarse to the steered node, 100 nA range
+xmncd dump rngh ncs vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ coarse to the dump, 10 nA range
+
 * sink steering
-xmnfx x gnfx nf vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small, for little charge on x
-xmnfd dump gnfd nf vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as the x switch
-xmncx x gncx ncs vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as the fine switch
-xmncd dump gncd ncs vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as the fine switch
-xmnfxd x gnfd x vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half the x switch
-xmncxd x gncd x vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half the x switch
+xmnx x dnh nf vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small, for little charge on x
+xmnd dump dnhb nf vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ as the x switch
+xmnxd x dnhb x vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ half the x switch
 
 * UP-SHIFTERS
 xmupip upb up dvdd dvdd sg13_hv_pmos w=1u l=0.45u ng=1 $ dvdd inverter
@@ -69,87 +72,16 @@ xmrngnb rngh rngb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ wide, as above
 xmrngpa rnghb rngh avdd avdd sg13_hv_pmos w=0.45u l=4u ng=1 $ weak, loses to the nmos at avdd 3.6 V
 xmrngpb rngh rnghb avdd avdd sg13_hv_pmos w=0.45u l=4u ng=1 $ weak, as above
 
-* STEERING GATES
-* Each pair's gates take the control and its copy two inverters later, so one switch is off
-* before the other turns on. An overlap would short x to the dump, which sits up to 25 mV away.
-* The gates carry no feedback, because ngspice's Newton iterates diverged in the cross-coupled
-* latches used before while they regenerated, and the runs stopped.
-
-* source fine pair (low turns a switch on)
-xmsf1p sf1 uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ sharpens the shifter edge
-xmsf1n sf1 uph vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsf2p sf2 sf1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmsf2n sf2 sf1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsf3p sf3 sf2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmsf3n sf3 sf2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsf4p sf4 sf3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmsf4n sf4 sf3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmspfxpa gpfx sf2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspfxpb gpfx sf4 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspfxna gpfx sf2 spfxs vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmspfxnb spfxs sf4 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmspfdpa gpfd sf1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspfdpb gpfd sf3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspfdna gpfd sf1 spfds vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmspfdnb spfds sf3 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-
-* source coarse pair, to x on the 100 nA range only
-xmsc1pa sc1 uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmsc1pb sc1 rnghb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmsc1na sc1 uph sc1s vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmsc1nb sc1s rnghb vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmsc2p sc2 sc1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmsc2n sc2 sc1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsc3p sc3 sc2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmsc3n sc3 sc2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsc4p sc4 sc3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmsc4n sc4 sc3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmspcxpa gpcx sc2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspcxpb gpcx sc4 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspcxna gpcx sc2 spcxs vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmspcxnb spcxs sc4 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmspcdpa gpcd sc1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspcdpb gpcd sc3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmspcdna gpcd sc1 spcds vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmspcdnb spcds sc3 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-
-* sink fine pair (high turns a switch on)
-xmnf1p nf1 dnh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ sharpens the shifter edge
-xmnf1n nf1 dnh vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnf2p nf2 nf1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmnf2n nf2 nf1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnf3p nf3 nf2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmnf3n nf3 nf2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnf4p nf4 nf3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmnf4n nf4 nf3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsnfxpa snfxs nf1 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsnfxpb gnfx nf3 snfxs avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsnfxna gnfx nf1 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmsnfxnb gnfx nf3 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmsnfdpa snfds nf2 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsnfdpb gnfd nf4 snfds avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsnfdna gnfd nf2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmsnfdnb gnfd nf4 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-
-* sink coarse pair, to x on the 100 nA range only
-xmnc1pa nc1 dnh avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmnc1pb nc1 rnghb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1
-xmnc1na nc1 dnh nc1s vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmnc1nb nc1s rnghb vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ stacked
-xmnc2p nc2 nc1 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmnc2n nc2 nc1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnc3p nc3 nc2 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmnc3n nc3 nc2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmnc4p nc4 nc3 avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ delay stage
-xmnc4n nc4 nc3 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsncxpa sncxs nc1 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsncxpb gncx nc3 sncxs avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsncxna gncx nc1 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmsncxnb gncx nc3 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmsncdpa sncds nc2 avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsncdpb gncd nc4 sncds avdd sg13_hv_pmos w=2u l=0.45u ng=1 $ stacked
-xmsncdna gncd nc2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xmsncdnb gncd nc4 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+* SOURCE GATE INVERTERS
+* Break before make comes from the shifter itself. Its falling node is pulled down by a wide
+* nmos and its rising node follows only after, through a weak pmos, so a switch whose gate
+* follows a falling node turns off some ns before its partner turns on.
+* The sink switches take the shifter nodes directly, the source switches through one inverter.
+* Cross-coupled steering latches are avoided, because Newton diverged in them as they regenerated.
+xmgpxp gpx uph avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ x switch on while up
+xmgpxn gpx uph vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmgpdp gpd uphb avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 $ dump switch on while not up
+xmgpdn gpd uphb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * BRANCH GATE DECOUPLING
 * The steering edges couple into the branch gates through the stacks; these keep the kick off.

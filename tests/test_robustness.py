@@ -33,6 +33,18 @@ def test_missing_or_garbled_log_fails(log):
         robustness.end_time_us(log)
 
 
+def test_cpu_of_a_finished_run():
+    log = "count = 3\nTotal analysis time (seconds) = 181.25\nAccepted timepoints = 20\n"
+    assert robustness.cpu_seconds(log) == pytest.approx(181.25)
+
+
+@pytest.mark.parametrize("log", ["count = 3\n", "Total analysis time (seconds) = fast\n",
+                                 "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n"])
+def test_missing_or_garbled_cpu_fails(log):
+    with pytest.raises(ValueError):
+        robustness.cpu_seconds(log)
+
+
 def test_bench_timing_read_from_the_channel_bench():
     assert robustness.bench_timing(read("channel_bench.inc")) == (3.90625, 1.0, 39)
     with pytest.raises(ValueError):
@@ -42,7 +54,6 @@ def test_bench_timing_read_from_the_channel_bench():
 def test_phi_variant_of_the_channel_bench():
     slow = robustness.bench_text(read("channel_bench.inc"), 256)
     assert "{128*period-5n} {256*period}" in slow
-    assert "spacing={128*period}" in slow
     assert "256k/256}" in slow and "256k/128}" not in slow
     assert ".param window=64 " in slow
     same = robustness.bench_text(read("channel_bench.inc"), 128)
