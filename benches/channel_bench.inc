@@ -27,6 +27,16 @@ rclk clk_source clk 1k
 vphi phi_source 0 pulse({phi_start} {dvdd - phi_start} {tedge + phi_first*period + phi_delay} 5n 5n {64*period-5n} {128*period})
 rphi phi_source phi 1k
 
+* ngspice can land on a clock corner through an XSPICE temporary breakpoint without marking it as a
+* breakpoint, and the pulse source then schedules no further corner. The next step leaps the 5 ns
+* ramp, Newton diverges, and the retries start from the diverged iterate of the PSP devices, so the
+* run stops with a time step too small. The guards bound the step to 0.5 ns for 20 ns after every
+* clock and phi edge, which covers the logic outputs and the steering that follow the edge.
+nguard_clk clk edge_guard_clk
+nguard_phi phi edge_guard_phi
+.model edge_guard_clk edge_guard first={tedge} spacing={period/2} after=20n step=0.5n
+.model edge_guard_phi edge_guard first={tedge + phi_first*period + phi_delay} spacing={64*period} after=20n step=0.5n
+
 vrst rst_source 0 pwl(0 0 {tedge + 5.5*period} 0 {tedge + 5.5*period + 5n} {dvdd})
 rrst rst_source rst_n 1k
 vrange range_source 0 {range_bit*dvdd}

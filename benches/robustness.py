@@ -72,7 +72,8 @@ def cpu_seconds(log_text):
 
 
 # VARIANT DECKS
-BENCH_ANCHORS = ("{64*period-5n} {128*period}", "omega={2*3.141592653589793*256k/128}", ".param window=256 ")
+BENCH_ANCHORS = ("{64*period-5n} {128*period}", "spacing={64*period}",
+                 "omega={2*3.141592653589793*256k/128}", ".param window=256 ")
 
 
 def bench_text(bench_inc, phi_cycles):
@@ -81,6 +82,7 @@ def bench_text(bench_inc, phi_cycles):
         raise ValueError(f"channel_bench.inc no longer holds {missing}")
     half = phi_cycles // 2
     text = bench_inc.replace("{64*period-5n} {128*period}", f"{{{half}*period-5n}} {{{phi_cycles}*period}}")
+    text = text.replace("spacing={64*period}", f"spacing={{{half}*period}}")
     text = text.replace("256k/128}", f"256k/{phi_cycles}}}")
     return text.replace(".param window=256 ", f".param window={WINDOW_CYCLES} ")
 

@@ -54,6 +54,7 @@ def test_bench_timing_read_from_the_channel_bench():
 def test_phi_variant_of_the_channel_bench():
     slow = robustness.bench_text(read("channel_bench.inc"), 256)
     assert "{128*period-5n} {256*period}" in slow
+    assert "spacing={128*period}" in slow
     assert "256k/256}" in slow and "256k/128}" not in slow
     assert ".param window=64 " in slow
     same = robustness.bench_text(read("channel_bench.inc"), 128)
