@@ -24,7 +24,7 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 | source_sink | spice/source_sink.spice | degenerated PMOS source and NMOS sink, ten-branch split, steering to ce or the dump |
 | phase_gen | rtl/phase_gen.sv, spice/phase_gen.spice | cross-coupled NOR2 pair of kit cells |
 | conversion | rtl/conversion.sv | reset, settle and window sequence, decision register, steering gates, saturating counter |
-| channel | spice/channel.spice | the blocks wired, the logic in d_cosim (Icarus) behind kit buffers |
+| channel | spice/channel.spice | the blocks wired, the logic in d_cosim (Icarus) with its outputs through their drive resistance |
 
 ## Results
 
