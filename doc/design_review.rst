@@ -34,7 +34,7 @@ was eased for any of them.
      - The unused source or sink current had no return, so the coarse branches' common node swung to a rail at each steering change.
      - serious
      - The bias block has a dump follower of vcm that sinks and sources 100 nA.
-     - excursion bench: the dump peaks at 61.5, 44.7 and 75.1 mV from vcm at tt, slow and fast (CI run of build 2710641, schematic), over the 50 mV budget at tt and fast. The peaks come at steering edges. With 100 nA sourced or sunk the DC offset is 24, 22 and 27 mV (ranges bench, signoff sim of build a18cb09). A 0.5 pF cap_cmim on the dump gave peaks of 30.9, 28.4 and 35.3 mV with the CE excursion unchanged (9.76, 7.02 and 13.54 mV, hand runs of a variant of the excursion deck, 392 CPU-s at fast by /usr/bin/time). It is not in this build, because it has not been through the robustness sweep and a 1 pF capacitor there once stopped a run (doc/failures.md). Listed as pending (dump_budget).
+     - excursion bench: the dump peaks at 61.5, 44.7 and 75.1 mV from vcm at tt, slow and fast (CI run of build 2710641, schematic), over the 50 mV budget at tt and fast. The peaks come at steering edges. With 100 nA sourced or sunk the DC offset is 24, 22 and 27 mV (ranges bench, signoff sim of build a18cb09). A 0.5 pF cap_cmim on the dump gave peaks of 30.9, 28.4 and 35.3 mV with the CE excursion unchanged (9.76, 7.02 and 13.54 mV, hand runs of a variant of the excursion deck, 392 CPU-s at fast by /usr/bin/time). It is not in this build, because it has not been through the robustness sweep and a 1 pF capacitor there once stopped a run (doc/failures.md). With the steering of X1, where two switches instead of four change over at each edge, the peaks are 34.9, 32.9 and 39.6 mV (CI run of build 0e7002a, schematic), within the 50 mV budget, with no capacitor on the dump.
    * - R5
      - The stability bench had no DC operating point, so the AC sweep linearised a saturated OTA.
      - serious
@@ -104,7 +104,7 @@ was eased for any of them.
 Budgets of the plan
 -------------------
 
-- The avdd current is 5.82 uA at tt with iref included (CI run of build 2710641, schematic), under the plan's 6.5 uA and the 12 uA row.
+- The avdd current is 5.78 uA at tt with iref included (CI run of build 0e7002a, schematic), under the plan's 6.5 uA and the 12 uA row.
 - The bias block draws 1.29, 0.93 and 1.87 uA at tt, slow and fast (ranges bench, signoff sim of build a18cb09, schematic), over its 1.5 uA at fast. The three rhigh dividers (vcm, the comparator tap and the follower's replica) draw most of it at 3.6 V with rhigh at bcs. Larger dividers would slow the references, whose start-up is already near its row at slow, so the budget stays missed and listed (bias_budget).
 - The dump's offset is in R4.
 
@@ -144,7 +144,7 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - A whole real run took 25.5 CPU-minutes at tt, with about 400 of its 460 time points a cycle in the 40 ns after the two clock edges.
      - serious
      - The window opens on the first rising phi edge after 32 settle cycles, so a run is 297 cycles instead of 344. Looser tolerances were measured and not taken, because they stop the runs.
-     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores) and 22.6 minutes with the feedforward steering gates (build 2710641, six runs on 8 cores), so the latches were not where the points go. The CI run of build 2710641 on a clean clone took 5331 s on 8 cores, against the 30-minute aim and the 60-minute limit. The CI run that landed build 3b41f5d took 2354 s, under the 60-minute limit and over the 30-minute aim. Listed as pending (cpu_budget).
+     - Not met. Measured on build 807a98d at slow (decks written by signoff sim, run by hand with every Newton iteration logged): a clock cycle costs 430 accepted and 150 rejected points and 1890 Newton iterations, of which the 20 ns after the rising edge take 50% and the 40 ns after the falling edge 31%. Ideal steering gates cut the points of the rising edge from 131 to 89 a cycle, and an ideal comparator cut those of the falling edge from 90 to 33 (first 100 us). A whole real run at slow takes 23.1 minutes of CPU (build d5ba452, twelve runs on 8 cores) and 22.6 minutes with the feedforward steering gates (build 2710641, six runs on 8 cores), so the latches were not where the points go. The CI run of build 2710641 on a clean clone took 5331 s on 8 cores, against the 30-minute aim and the 60-minute limit. The CI run that landed build 3b41f5d took 2354 s, under the 60-minute limit and over the 30-minute aim. Taken up again under X1, where a whole real run at slow now takes 272 CPU-s.
    * - V5
      - The decks found their operating point only through ngspice's transient fallback.
      - serious
@@ -184,9 +184,193 @@ from a logic that the input bridge clocked twice a cycle (doc/failures.md), so n
      - The run-time target set at tt hid the slow corner, which costs 1.25 to 1.6 times as much.
      - serious
      - The target is a whole real run at slow of 5 CPU-minutes, recorded with CI's wall time.
-     - See V4. Not met (pending key cpu_budget).
+     - See X1. A whole real run at slow takes 272 CPU-s by ngspice's analysis time, against 300.
    * - W5
      - The peak of v(vcm) - avdd/2 mixed its DC with its ripple.
      - serious
      - The excursion bench prints vcm_ripple_mv, half of max minus min over the first phi period of the window, and vcm_dc_mv, the mean offset, with 1 nA drawn from vcm.
      - Rows vcm_ripple and vcm_dc (V1).
+
+Review of the closed channel
+============================
+
+A third review read build a18cb09, on which every transistor row was met on the schematic at tt, slow
+and fast, ran its whole-channel benches again and read the landed files against the specification.
+X1 and X6 are taken here. X2 to X5 and X7 to X10 are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - X1
+     - A whole real run cost 696, 722 and 728 CPU-s at slow, tt and fast, and CI on a clean clone 369 CPU-minutes. With the agreement bench's three real runs, four planted faults and an extraction that slows each run by a fifth, the complete list would come to about 500 CPU-minutes, near CI's limit on a slower machine.
+     - serious
+     - Each polarity steers all ten branches with one switch pair, driven from the up-shifter's own edges, and static range switches join the coarse branches to the fine one on the 100 nA range (source_sink holds 42 MOS instead of 108). The logic's outputs drive the shifters through their 3 kOhm drive resistance instead of kit buffers. trtol is 7 instead of 3. The edge guard stays.
+     - A whole real run at slow takes 272 CPU-s by ngspice's analysis time (signoff sim of build c7faf43 alone on the machine, schematic), against 300 and the 180 aimed at, and 258 CPU-s in the CI run below. In that run the corrected real counts are 57.08, 58.15 and 57.22 at tt, slow and fast (57.08, 58.15 and 57.21 before) and the quadrature counts -57.50, -57.93 and -57.59, as before. The avdd current is 5.78 uA at tt. make robustness ran all 111 runs on build c0cf4ec to their end, 64 cycles into the window, in 11035 CPU-s (doc/robustness.md). The CI run of build 0e7002a on a clean clone with an empty HOME took 1131 s on 8 cores and 8963 CPU-s by /usr/bin/time -v (8871 user, 93 system), against 2667 s and 20729 CPU-s for build 752e232. Its 29 conversion runs (real, quadrature, zero and the 20 zero samples) took 7972 CPU-s by ngspice's figures. For the complete list on the same machine, an extraction that slows every simulation by a fifth adds 1790 CPU-s, the agreement bench's three whole real runs extracted about 980, four faults aimed at short benches, each rerun at three corners at up to 60 CPU-s a run extracted, about 860, and the model bench and the logic flow an allowance of 600. That is about 13200 CPU-s, or 28 minutes on 8 cores at the 99% use of this run, and 44 minutes on a machine 1.6 times slower (89 against 56 minutes for the review's CI runs), under the 60-minute budget. The 180 CPU-s aim is not reached. The comparator's StrongARM, untouched, took half the iterations of build fb49c58, and the edge guard takes a seventh of those of this build (tables below).
+   * - X6
+     - Convergence was shown on the 100 nA deck only. The 10 nA decks kept the default chgtol of 1e-14 C against a 39 fC charge packet, and the quadrature deck had moved 0.24 count with the truncation tolerance.
+     - serious
+     - None needed. The 10 nA decks give the same corrected count with chgtol 1e-16 and reltol 3e-5 as with CI's settings.
+     - The quadrature deck at tt reads -57.502 with chgtol 1e-16 and reltol 3e-5 against -57.50 with CI's settings on build fb49c58 (hand run of signoff sim with the settings changed, 1686 CPU-s by /usr/bin/time), and -57.502 against -57.502 on build c0cf4ec (742 CPU-s). The zero deck at tt and 70 C on build c0cf4ec reads -0.348 against -0.341 (735 CPU-s). The CI figures come from the CI run of build 0e7002a, whose circuits and benches are those of c0cf4ec. Both decks are within 0.01 count, against the 0.3 allowed, so CI's settings stay.
+
+Where a clock cycle's time goes (X1)
+------------------------------------
+
+Each figure is per steady clock cycle of the real deck at slow, from ngspice's ``rusage all`` at 80 and
+160 us (20.5 cycles), with the run paused and resumed between the two readings (trial decks outside
+CI, build/x1). Each trial replaces one chain of build fb49c58 by an ideal stand-in (B sources, or XSPICE
+gates and latches for the comparator). CPU figures come from runs with up to seven side by side, so
+points and iterations are the measure. MOS counts the kit cells' devices too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 8
+
+   * - Deck
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - CPU (s)
+     - MOS
+   * - build fb49c58 as built
+     - 421
+     - 144
+     - 1850
+     - 1.88
+     - 236
+   * - edge guard removed
+     - 331
+     - 125
+     - 1648
+     - 2.03
+     - 236
+   * - kit buffers on the logic's outputs ideal
+     - 415
+     - 142
+     - 1819
+     - 2.01
+     - 224
+   * - up-shifters of up, dn and rng ideal
+     - 386
+     - 122
+     - 1658
+     - 1.85
+     - 218
+   * - steering delay chains and gates ideal
+     - 376
+     - 125
+     - 1629
+     - 1.53
+     - 168
+   * - bridge drivers (phase latch, phase and reset drivers) ideal
+     - 421
+     - 145
+     - 1855
+     - 2.00
+     - 214
+   * - comparator ideal (decision at the falling edge, held)
+     - 277
+     - 63
+     - 909
+     - 1.07
+     - 203
+   * - comparator clock inverter, up-shifter and evaluate driver ideal
+     - 409
+     - 133
+     - 1750
+     - 2.03
+     - 228
+   * - comparator output inverters, SR latch and down-shifter ideal
+     - 408
+     - 133
+     - 1746
+     - 2.04
+     - 222
+   * - comparator inputs through ideal buffers, so its kick stays off out
+     - 404
+     - 139
+     - 1766
+     - 1.93
+     - 236
+
+- The comparator is half of the iterations, and most of that half is the StrongARM itself. Its
+  precharge after the rising edge, and its evaluation, regeneration and the decay of the losing side to
+  0 V after the falling edge, take about 650 iterations a cycle. The clock path, the output path and
+  the kick into out take about 100 each.
+- The steering delay chains and the up-shifters come next, about 200 iterations each, and the edge
+  guard takes about 200, mostly as 80 points a cycle in the quiet part between the edges.
+- The bridge drivers switch only at phi edges and cost nothing but their device evaluations.
+- Device evaluation is 85% of the CPU, so every MOS removed saves about 0.4% of a run.
+
+The cuts, measured on the same slice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 8
+
+   * - Deck
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - CPU (s)
+     - MOS
+   * - one steering pair a polarity, driven from the shifters' edges, static range switches
+     - 369
+     - 120
+     - 1573
+     - 1.40
+     - 170
+   * - and the logic's outputs through 3 kOhm in place of kit buffers
+     - 364
+     - 117
+     - 1541
+     - 1.29
+     - 158
+   * - and trtol 7 (build c0cf4ec as built)
+     - 301
+     - 85
+     - 1234
+     - 1.15
+     - 158
+   * - build c0cf4ec without the edge guard (not taken)
+     - 207
+     - 78
+     - 1068
+     - 0.86
+     - 158
+   * - build c0cf4ec with reltol 3e-4 and without the edge guard (not taken)
+     - 145
+     - 44
+     - 824
+     - 0.61
+     - 158
+
+- The break-before-make now comes from the up-shifter. Its falling node is pulled down by a wide NMOS,
+  and its rising node follows through a weak PMOS only after, so a switch whose gate follows a falling
+  node turns off some ns before its partner turns on. The sink switches take the shifter's nodes
+  directly and the source switches through one inverter.
+- Points 2 to 20 ns after the rising edge fell from 175 to 93 a cycle, and the
+  dump's peaks from 61.5, 44.7 and 75.1 mV to 34.9, 32.9 and 39.6 mV at tt, slow and fast, because two switches
+  instead of four change over at each edge.
+- Against trtol 3 at the same settings, trtol 7 moved the real deck's corrected count by under 0.001
+  count at every corner (57.082, 58.15 and 57.221, signoff sim of build 3361906 without the guard,
+  schematic).
+- Without the edge guard the real deck ran to its end at every corner with the same corrected counts,
+  but make robustness on build 3361906 stopped the real deck at tt with phi at 2 kHz and a lead of 30
+  degrees at 59.594 us, on the corner of clock edge 15, the failure that the guard was made for. The
+  guard stays as it was, 0.5 ns steps for 20 ns after each edge.
+- The guard's cost is 80 points a cycle between the edges. ngspice applies a device's bound in its
+  truncation check (src/osdi/osditrunc.c in imr/ngspice) and rejects a point whose bound is under 0.9
+  of the step that reached it, so each step that lands near an edge is rejected, restarts at 0.5 ns
+  and doubles again. Windows of 6 ns with 1 ns steps saved 1 to 6% of the iterations. A bound of 0.8
+  of the time since the last edge, free on the edge itself, cost nothing on the slice, but the real
+  deck at tt with a lead of 30 degrees stopped at clock edge 13, because the step that leaps the ramp
+  diverges before its point can be rejected. Clock and phi with smooth tanh edges stopped the slice at
+  37.86 us. None of these is taken.
+- reltol 3e-4 with trtol 7 and no guard moved the corrected count at slow by 0.63 count (58.777 against 58.15) and stopped the
+  runs at tt and fast 12 to 14 ns after a falling clock edge, in the comparator's regeneration.

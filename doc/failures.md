@@ -68,6 +68,7 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Operating point through the transient fallback.** At the operating point the logic's reset output was still low, so the OTA had no DC feedback and its output railed; ngspice then found the point by its transient fallback, and at fast and 70 C the zero bench failed there (singular matrix at an rhigh end node). The reset switch is now driven by reset_int or a low rst_n through a kit nand2b cell in spice/channel.spice, so C_int is shorted at the operating point and every whole-channel deck finds a DC operating point.
 - **The IREF step moved the count by half its share.** With IREF and the readout's full scale at 105 nA the real deck at tt read 55.83 corrected against 57.08 at 100 nA, 1.25 counts apart where the step explains 2.75. The two runs of the same build, with the electrode's nodes written (hand decks electrode_real and iref_step, benches/electrode_charge.py), showed the loop's charge accounting exact to 0.08 count and the electrode's charge off the ideal by -0.57 and +0.84 counts. ce moves 1.3 mV above or 3.3 mV below vcm with the polarity of each 100 nA packet, because the folded-cascode OTA must carry the packet through C_int and its Gm is about 43 uS, and the electrode's 100 kOhm series path draws that deviation back at the clock's rates. The error therefore follows the decision pattern and changes with any change of the run. A doubled OTA tail brought the pair to 2.59 apart but drew 8.95 uA of avdd, and a tail 1.35 times larger gave 4.19 apart, so more current alone does not cure it within the 7 uA budget. The cure is a virtual ground that moves much less with each packet, for example a two-stage integrator whose first stage carries only the Miller current. Not fixed yet (pending key iref_step).
 - **A run stopped without the edge guard.** With the steering cut to one pair a polarity (X1 in doc/design_review.rst) the real deck ran to its end at tt, slow and fast without the edge guard, with the same corrected counts and a quarter fewer points. make robustness on that build then stopped the real deck at tt with phi at 2 kHz and a lead of 30 degrees at 59.594 us, on the corner of clock edge 15, with iref named as the trouble. It is the lost pulse corner of the notes above, so the guard stays. Clock and phi from B sources with tanh edges of the same mid-rail slope, which have no corners, stopped the slice at slow at 37.86 us and the same case at tt at 14.62 us, away from any edge, and the cause was not traced.
+- **trtol 7 holds with the new steering.** trtol 7 had stopped runs at phi edges while the steering ran through delay chains (notes above). With each steering pair driven from its shifter's own edges, the real deck reaches its end at every corner with trtol 7, its corrected counts within 0.001 of trtol 3, and so do all 111 runs of make robustness on build c0cf4ec with the guard. trtol 7 is taken.
 - **reltol 3e-4 stops the comparator's regeneration.** With reltol 3e-4, trtol 7 and no edge guard, a whole real run took 182 CPU-s at slow, but it read 58.777 corrected against 58.15, and the runs at tt and fast stopped 14 and 12 ns after a falling clock edge, while the comparator regenerated. reltol stays at 1e-4.
 
 ## Benches and flow
