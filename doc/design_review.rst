@@ -222,9 +222,9 @@ Where a clock cycle's time goes (X1)
 ------------------------------------
 
 Each figure is per steady clock cycle of the real deck at slow, from ngspice's ``rusage all`` at 80 and
-160 us (20.5 cycles), with the run paused and resumed between the two readings (trial decks outside
-CI, build/x1). Each trial replaces one chain of build fb49c58 by an ideal stand-in (B sources, or XSPICE
-gates and latches for the comparator). CPU figures come from runs with up to seven side by side, so
+160 us (20.5 cycles), with the run paused and resumed between the two readings. The trial decks were
+run by signoff sim and are not kept in the repository. Each trial replaces one chain of build fb49c58
+by an ideal stand-in (B sources, or XSPICE gates and latches for the comparator). CPU figures come from runs with up to seven side by side, so
 points and iterations are the measure. MOS counts the kit cells' devices too.
 
 .. list-table::
