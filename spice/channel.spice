@@ -41,9 +41,9 @@ abridge_out [d_reset_int d_up d_dn d_rng d_done d_count13 d_count12 d_count11 d_
 xreset_gate reset_int reset_int_a rst_n dvdd vss sg13g2_nand2b_1
 
 * LOGIC OUTPUT DRIVE
-* A kit flop's output stage stands in as its output resistance, because a buffer cell here
-* costs twelve devices at every Newton iteration and changes no row.
-rdrive_up up_a up 3k $ sg13g2_buf_1 pulling up at dvdd 1.08 V, slow
+* A resistor stands in for the output stage of the logic's cells, because a buffer cell here
+* costs four devices at every Newton iteration.
+rdrive_up up_a up 3k $ above sg13g2_buf_1 pulling up at dvdd 1.08 V, slow (2.6 kOhm)
 rdrive_dn dn_a dn 3k $ as rdrive_up
 rdrive_rng rng_a rng 3k $ as rdrive_up
 .ends
