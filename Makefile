@@ -22,9 +22,18 @@ $(BUILD)/osdi/edge_guard.osdi: benches/edge_guard.va
 tables:
 	python3 sizing/gmid.py
 
+# TEST ENVIRONMENT
+# The tests run in a virtual environment of their own, so a fresh machine needs nothing but python3.
+VENV := $(BUILD)/venv
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # CHECKS
-test: rtl osdi
-	python3 -m pytest -q tests
+test: rtl osdi $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: rtl osdi
 	signoff run signoff/jinloq.toml

@@ -1,8 +1,12 @@
 * WHOLE-CHANNEL BENCH
 * Shared by the conversion decks, which set the electrode, stimulus and range parameters first.
-* Edge k of clk rises at tedge + k*period. rst_n releases the loop at edge 6, the 32 settle cycles end at
-* edge 38, and the window runs for 256 cycles from the rising phi edge at edge first_edge + phi_lag, which
-* the deck sets. phi runs from the start, so phi_lag places the reset release in the phi period.
+* Edge k of clk rises at tedge + k*period. rst_n rises before edge 5, the logic's two release flip-flops
+* free the loop at edge 6, the 32 settle cycles end at edge 38, and the window runs for 256 cycles from the
+* rising phi edge at edge first_edge + phi_lag, which the deck sets. phi runs from the start, so phi_lag
+* places the reset release in the phi period.
+* A deck may redefine range_from, range_edge and pulse_edge after this file, since ngspice takes the last
+* definition of a parameter. The range pin then moves from range_from to range_bit half a cycle after edge
+* range_edge, and a 200 ns rst_n pulse ends 10 ns before edge pulse_edge. The defaults do neither.
 
 .param period=3.90625u tedge=1u
 .param window=256 first_edge=39 phi_delay=10n
@@ -37,9 +41,12 @@ nguard_phi phi edge_guard_phi
 .model edge_guard_clk edge_guard first={tedge} spacing={period/2} after=20n step=0.5n
 .model edge_guard_phi edge_guard first={tedge + phi_first*period + phi_delay} spacing={64*period} after=20n step=0.5n
 
-vrst rst_source 0 pwl(0 0 {tedge + 5.5*period} 0 {tedge + 5.5*period + 5n} {dvdd})
+.param range_from={range_bit} range_edge=0 pulse_edge=1e6
+.param trange={tedge + (range_edge + 0.5)*period} tpulse={tedge + pulse_edge*period}
+vrst rst_source 0 pwl(0 0 {tedge + 4.5*period} 0 {tedge + 4.5*period + 5n} {dvdd}
++ {tpulse - 215n} {dvdd} {tpulse - 210n} 0 {tpulse - 15n} 0 {tpulse - 10n} {dvdd})
 rrst rst_source rst_n 1k
-vrange range_source 0 {range_bit*dvdd}
+vrange range_source 0 pwl(0 {range_from*dvdd} {trange} {range_from*dvdd} {trange + 5n} {range_bit*dvdd})
 rrange range_source range 1k
 vnsel nsel_source 0 0
 rnsel2 nsel_source nsel2 1k

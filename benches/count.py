@@ -8,8 +8,7 @@ import sys
 
 CLOCK_HZ = 256e3
 PHI_HZ = CLOCK_HZ / 128
-C_INT = 20e-12
-NEEDED = ("done", "count", "charge_start_v", "charge_end_v", "window", "full_scale_na",
+NEEDED = ("done", "count", "charge_start_v", "charge_end_v", "c_int_f", "window", "full_scale_na",
           "amp_mv", "lead_deg", "rs", "rm", "cm")
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -46,7 +45,7 @@ def figures(values):
     step_charge = values["full_scale_na"] * 1e-9 / CLOCK_HZ
     ideal = ideal_count(values)
     count = values["count"]
-    corrected = count + (values["charge_end_v"] - values["charge_start_v"]) * C_INT / step_charge
+    corrected = count + (values["charge_end_v"] - values["charge_start_v"]) * values["c_int_f"] / step_charge
     return {
         "ideal": ideal,
         "corrected": corrected,

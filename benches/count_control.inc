@@ -23,11 +23,14 @@ let plates = v(xchannel.ca) - v(xchannel.cb)
 meas tran charge_start_v find plates at=$&before_start
 meas tran charge_end_v find plates at=$&before_end
 meas tran avdd_avg avg i(vavdd) from=$&tstart to=$&tend
+* C_int at the run's corner, so the residue is read with the capacitance that holds it
+let c_int_f = @c.xchannel.xintegrator.xcint.c1[capacitance]
 let avdd_ua = -avdd_avg*1e6
 echo "done = $&done_state"
 echo "count = $&count"
 echo "charge_start_v = $&charge_start_v"
 echo "charge_end_v = $&charge_end_v"
+echo "c_int_f = $&c_int_f"
 echo "window = $&window"
 echo "full_scale_na = $&full_scale_na"
 echo "iref_na = $&iref_na"

@@ -7,13 +7,14 @@ Jinloq counter-electrode excursion, 100 nA at 2 kHz, phi edges on the current pe
 .include channel_bench.inc
 .model conversion_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conversion.vvp"]
 .param settled={tedge + window_edge*period} measured={tedge + (window_edge + 128)*period}
+.param decision={tedge + (window_edge + 100.5)*period - 2n}
 
 * ELECTRODE BIAS
 * The working-electrode bias draws its 1 nA from vcm.
 ielectrode_bias vcm 0 1n
 
-.csparam settled={settled} measured={measured} vdd={vdd}
-.save v(ce) v(vcm) v(xchannel.dump)
+.csparam settled={settled} measured={measured} vdd={vdd} decision={decision}
+.save v(ce) v(vcm) v(xchannel.dump) v(xchannel.xcomparator.ref_filtered)
 .control
 tran 0.2u $&measured
 let ce_error = v(ce) - v(vcm)
@@ -32,6 +33,12 @@ let dump_peak_mv = 1000*(abs(dump_high)*(abs(dump_high) ge abs(dump_low)) + abs(
 let vcm_ripple_mv = 1000*(vcm_high - vcm_low)/2
 let vcm_dc_mv = 1000*vcm_mean
 
+* COMPARATOR REFERENCE
+* Offset of the filtered reference from vcm 2 ns before a falling clock edge, as the comparator decides.
+let ref_error = v(xchannel.xcomparator.ref_filtered) - v(vcm)
+meas tran ref_offset find ref_error at=$&decision
+let ref_offset_mv = 1000*ref_offset
+
 * A meas past the end of a stopped run gives 0 without an error, so no figure is printed then.
 let end_time = time[length(time) - 1]
 if end_time lt $&measured - 1e-9
@@ -42,6 +49,7 @@ else
   echo "vcm_ripple_mv = $&vcm_ripple_mv"
   echo "vcm_dc_mv = $&vcm_dc_mv"
   echo "dump_peak_mv = $&dump_peak_mv"
+  echo "ref_offset_mv = $&ref_offset_mv"
 end
 .endc
 .end

@@ -15,7 +15,7 @@ RECORD = ROOT / "doc" / "release_sweep.md"
 CORNER = "tt"
 TEMP = 70
 LAGS = tuple(range(0, 128, 8))
-RELEASE_TO_WINDOW = 33  # cycles from the rst_n release to the window edge at phi_lag 0
+RELEASE_TO_WINDOW = 33  # cycles from the loop's release (edge 6) to the window edge at phi_lag 0
 
 
 # VARIANT DECKS

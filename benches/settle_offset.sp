@@ -10,7 +10,7 @@ Jinloq settle with a large comparator offset, 9 nA in quadrature with phi, N = 2
 * The reference-side input device gets a lower threshold, so the comparator's offset adds to the
 * reference tap's own offset above vcm. With the tap's 7 mV at slow, -22 mV makes about 15 charge
 * steps of 1.95 mV in all.
-.param offset_mv=-22
+.param offset_mv=-26
 .csparam offset_mv={offset_mv} decision={tedge + (window_edge + 100.5)*period - 2n}
 .save v(vcm) v(xchannel.xcomparator.ref_filtered)
 .control

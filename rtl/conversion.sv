@@ -11,7 +11,7 @@ module conversion (
     output logic        reset_int,      // integrator reset switch
     output logic        up,             // source to x
     output logic        dn,             // sink to x
-    output logic        rng,
+    output logic        rng,            // range_select registered on the clock
     output logic        done,
     output logic [13:0] count
 );
@@ -24,6 +24,8 @@ module conversion (
     logic        phi_sample;    // phi at the comparator strobe
     logic        phi_last;      // phi_sample one cycle earlier
     logic        decision;
+    logic [1:0]  release_sync;  // rst_n through two flip-flops
+    logic        range_change;
     logic [4:0]  settle_count;
     logic [13:0] window_left;
     logic [13:0] window_length;
@@ -42,10 +44,24 @@ module conversion (
     end
 
     // RESET RELEASE
+    // The reset switch discharges C_int with a time constant near 100 ns, so reset_int stays asserted
+    // through two rising edges after rst_n rises, at least one whole clock period, however short the pulse.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) reset_int <= 1'b1;
-        else        reset_int <= 1'b0;
+        if (!rst_n) release_sync <= 2'b00;
+        else        release_sync <= {release_sync[0], 1'b1};
     end
+
+    assign reset_int = ~release_sync[1];
+
+    // RANGE
+    // A range change before done restarts the settle with the count cleared, so a count never mixes the
+    // residue or the packets of two full scales. After done the finished count stays.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rng <= 1'b0;
+        else        rng <= range_select;
+    end
+
+    assign range_change = (range_select != rng) && !reset_int && (state != FINISHED);
 
     // DECISION IN THE CAPACITOR FRAME
     // Charge on C_int is positive when out sits below vcm with phi high, or above it with phi low.
@@ -59,7 +75,6 @@ module conversion (
     // Formed with gates from the live phi, so the feedback reverses together with the bridge.
     assign up  = ~reset_int & (decision ^ phi);
     assign dn  = ~reset_int & ~(decision ^ phi);
-    assign rng = range_select;
 
     // SEQUENCE AND COUNTER
     // A rising edge of phi at edge k is seen at edge k + 1, where the decision applied in cycle k is counted.
@@ -72,6 +87,11 @@ module conversion (
             count        <= '0;
         end else if (reset_int) begin
             phi_last <= phi_sample;
+        end else if (range_change) begin
+            phi_last     <= phi_sample;
+            state        <= SETTLE;
+            settle_count <= '0;
+            count        <= '0;
         end else begin
             phi_last <= phi_sample;
             case (state)

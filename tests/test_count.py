@@ -13,7 +13,8 @@ REAL = {"rs": 100e3, "rm": 1e6, "cm": 100e-12, "amp_mv": 34.47, "window": 256, "
 
 
 def log(**overrides):
-    values = {"done": 1, "count": 58, "charge_start_v": 0.0, "charge_end_v": 0.0, "lead_deg": 0, **REAL}
+    values = {"done": 1, "count": 58, "charge_start_v": 0.0, "charge_end_v": 0.0, "c_int_f": 20e-12, "lead_deg": 0,
+              **REAL}
     values.update(overrides)
     return "\n".join(f"{name} = {value}" for name, value in values.items())
 
@@ -37,6 +38,15 @@ def test_residue_correction_sign():
     assert result["corrected"] == pytest.approx(57.0, abs=1e-6)
 
 
+def test_residue_read_with_the_corners_capacitance():
+    # The same plate voltages hold 10% more charge on the 22 pF of the wcs corner.
+    step = 100e-9 / 256e3 / 20e-12
+    result = count.figures(count.read_values(log(count=56, charge_end_v=2 * step, c_int_f=22e-12)))
+    assert result["corrected"] == pytest.approx(58.2, abs=1e-6)
+    result = count.figures(count.read_values(log(count=56, charge_end_v=2 * step, c_int_f=18e-12)))
+    assert result["corrected"] == pytest.approx(57.8, abs=1e-6)
+
+
 def test_error_in_percent_of_full_scale():
     full_scale = 256 * 2 / math.pi
     result = count.figures(count.read_values(log(count=62)))
@@ -53,6 +63,8 @@ def test_missing_garbled_or_unfinished_input_fails():
         count.read_values("count = 58\n")
     with pytest.raises(ValueError, match="unreadable"):
         count.read_values(log(count="5x8"))
+    with pytest.raises(ValueError, match="c_int_f"):
+        count.read_values(log().replace("c_int_f", "c_int"))
     with pytest.raises(ValueError, match="did not finish"):
         count.figures(count.read_values(log(done=0)))
 

@@ -11,7 +11,7 @@ ZERO = {"rs": 1e6, "rm": 10e6, "cm": 10e-12, "amp_mv": 0, "lead_deg": 0, "window
 
 
 def log(count, start, end):
-    values = {"done": 1, "count": count, "charge_start_v": start, "charge_end_v": end, **ZERO}
+    values = {"done": 1, "count": count, "charge_start_v": start, "charge_end_v": end, "c_int_f": 20e-12, **ZERO}
     return "\n".join(f"{name} = {value}" for name, value in values.items())
 
 
