@@ -9,6 +9,10 @@ module conversion_cosim (
     wire [18:0] results;
 
     // Outputs leave 1 ns after the inputs that caused them, as from a cell.
+    // ngspice's first time point falls near 10 ns, where d_cosim first runs Icarus, so the reset values
+    // posted at 1 ns reach the bridges late with an "impossible delay" warning. Until then every output
+    // holds d_cosim's initial 0, which is its reset value except for reset_int, and rst_n closes the
+    // reset switch by itself.
     assign #1 outputs = results;
 
     conversion control (
