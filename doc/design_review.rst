@@ -212,11 +212,41 @@ X1 and X6 are taken here. X2 to X5 and X7 to X10 are not taken yet.
      - serious
      - Each polarity steers all ten branches with one switch pair, driven from the up-shifter's own edges, and static range switches join the coarse branches to the fine one on the 100 nA range (source_sink holds 42 MOS instead of 108). The logic's outputs drive the shifters through their 3 kOhm drive resistance instead of kit buffers. trtol is 7 instead of 3. The edge guard stays.
      - A whole real run at slow takes 272 CPU-s by ngspice's analysis time (signoff sim of build c7faf43 alone on the machine, schematic), against 300 and the 180 aimed at, and 258 CPU-s in the CI run below. In that run the corrected real counts are 57.08, 58.15 and 57.22 at tt, slow and fast (57.08, 58.15 and 57.21 before) and the quadrature counts -57.50, -57.93 and -57.59, as before. The avdd current is 5.78 uA at tt. make robustness ran all 111 runs on build c0cf4ec to their end, 64 cycles into the window, in 11035 CPU-s (doc/robustness.md). The CI run of build 0e7002a on a clean clone with an empty HOME took 1131 s on 8 cores and 8963 CPU-s by /usr/bin/time -v (8871 user, 93 system), against 2667 s and 20729 CPU-s for build 752e232. Its 29 conversion runs (real, quadrature, zero and the 20 zero samples) took 7972 CPU-s by ngspice's figures. For the complete list on the same machine, an extraction that slows every simulation by a fifth adds 1790 CPU-s, the agreement bench's three whole real runs extracted about 980, four faults aimed at short benches, each rerun at three corners at up to 60 CPU-s a run extracted, about 860, and the model bench and the logic flow an allowance of 600. That is about 13200 CPU-s, or 28 minutes on 8 cores at the 99% use of this run, and 44 minutes on a machine 1.6 times slower (89 against 56 minutes for the review's CI runs), under the 60-minute budget. The 180 CPU-s aim is not reached. The comparator's StrongARM, untouched, took half the iterations of build fb49c58, and the edge guard takes a seventh of those of this build (tables below).
+@@X2X5@@   * - X3
+     - A range change never restarted the conversion. Stepping from 100 nA to 10 nA one cycle before the window left up to 10 steps of the old range's residue, and a change inside the window mixed two full scales with done asserted.
+     - serious
+     - The logic registers the range on the clock (rng), and a change before done returns the sequence to its settle with the count cleared, so the window opens at the first rising phi edge after 32 settle cycles on the new range. A change after done leaves the count as it is, and rng follows.
+     - Icarus test (tests/rtl/conversion_tb.sv), 5 nA at 135 degrees on the 10 nA range (ideal -57.63), the range stepped from 100 nA 10 cycles after the release, one cycle before the window and in mid-window: counts -60, -56 and -56, corrected -57.63 each, every window opening at least 32 cycles after the step. The same test on the logic of build a18cb09 fails four checks here. The step in the settle leaves 22 settle cycles on the new range. The step before the window reads -68 (corrected -65.97), and the step in mid-window reads -32 against -57.6. On transistors the zero deck with the range stepped from 100 nA to 10 nA one cycle before its window (benches/range_step.sp, signoff sim of build 39d328a at tt, schematic, 404 CPU-s by ngspice) reads a raw count of -2, corrected -0.34, within the 2 allowed.
+   * - X4
+     - The integrator reset could end before C_int was discharged. reset_int fell at the first rising clock edge after rst_n rose, so a 200 ns rst_n pulse 10 ns before an edge closed the reset switch for about 210 ns, and after an overload the rest of the charge outlasted the settle.
+     - serious
+     - rst_n is released through two flip-flops, so reset_int stays asserted through two rising clock edges after rst_n rises, at least one whole clock period (3.9 us). The benches raise rst_n one period earlier than before, so the loop is still freed at edge 6 and every window keeps its timing.
+     - The Icarus loop model discharges C_int with a 100 ns time constant whenever reset_int is asserted or rst_n is low, and clips the integrator at 1 V. After 400 cycles of 50 nA in phase on the 10 nA range, a 200 ns rst_n pulse ending 10 ns before an edge, 36 cycles before a rising phi edge, gives a count of -2 against 0, with reset_int held 3915 ns. On the logic of build a18cb09 it reads 34 and reset_int falls 10 ns after rst_n. On transistors (benches/short_reset.sp, 45 nA in phase with phi until 300 ns before the pulse, then no input, signoff sim, schematic, 377 to 422 CPU-s by ngspice each): the overload leaves 0.92 V on C_int at tt and 0.74 V at slow, and the pulse leaves 13 mV and 40 mV (20 charge steps at slow), because the reset switch's time constant is about 47 ns at tt. With this build's logic (39d328a) the raw count is 0 at tt and at slow (corrected -0.29 and 0.05). With the logic of build a18cb09 it is 0 at tt and 34 at slow (20.9% FS), where the window opens with 70 mV still on C_int.
    * - X6
      - Convergence was shown on the 100 nA deck only. The 10 nA decks kept the default chgtol of 1e-14 C against a 39 fC charge packet, and the quadrature deck had moved 0.24 count with the truncation tolerance.
      - serious
      - None needed. The 10 nA decks give the same corrected count with chgtol 1e-16 and reltol 3e-5 as with CI's settings.
      - The quadrature deck at tt reads -57.502 with chgtol 1e-16 and reltol 3e-5 against -57.50 with CI's settings on build fb49c58 (hand run of signoff sim with the settings changed, 1686 CPU-s by /usr/bin/time), and -57.502 against -57.502 on build c0cf4ec (742 CPU-s). The zero deck at tt and 70 C on build c0cf4ec reads -0.348 against -0.341 (735 CPU-s). The CI figures come from the CI run of build 0e7002a, whose circuits and benches are those of c0cf4ec. Both decks are within 0.01 count, against the 0.3 allowed, so CI's settings stay.
+   * - X7
+     - The stability bench biased the OTA from an ideal 0.5 uA and an ideal vcmf.
+     - minor
+     - Each case of the stability bench has its own bias block with 100 nA and 1 pF on its iref. The OTA takes iota and vcmf from it, source and sink take isrc, isnk and the dump, and the comparator takes vcmref, as in the channel. The electrode returns to a source that follows the case's vcm, as the working electrode does in the conversion benches.
+     - stability bench, signoff sim of build 9b903df, schematic: lowest margin 80.6, 80.2 and 80.4 deg at tt, slow and fast (80.1, 79.7 and 80.0 with ideal bias), unity-gain frequency 2.15, 2.24 and 1.93 MHz, gm 36.6, 40.3 and 31.4 uS, out within 0.17 mV and x within 0.08 mV of vcmf. A run costs 12 to 14 CPU-s by ngspice, 3 to 5 more than before.
+   * - X8
+     - In a clean clone, make test failed at once, because only .ci/run installed pytest.
+     - minor
+     - make test builds its own virtual environment (build/venv) from requirements.txt and runs pytest in it.
+     - A clone of build 39d328a on this machine's python3, which has no pytest: make test passed 60 tests in 11 s.
+   * - X9
+     - Every whole-channel run logs "output scheduled with impossible delay (-8.006e-09) at 1.0006e-08/1e-09" from d_cosim.
+     - minor
+     - Explained, not removed. d_cosim first runs Icarus at ngspice's first accepted time point, 10.006 ns into a run with a 1 us output step (src/xspice/icm/digital/d_cosim/cfunc.mod in imr/ngspice). The logic's reset values leave the wrapper at 1 ns after its 1 ns output delay, so d_cosim passes them on at 10 ns with a 1 ps delay and the warning. Until then every output holds d_cosim's initial 0, which is its reset value except for reset_int, and rst_n closes the reset switch through the kit nand2b by itself. A first step under 1 ns would need another output step for every run, which changes the step control of the whole channel, so the warning stays with a comment in rtl/conversion_cosim.sv.
+     - Every log of this build shows the warning once, at 10 ns, and no other d_cosim message.
+   * - X10
+     - count.py read the residue with the nominal 20 pF, while cap_cmim moves by 10% at the wcs and bcs corners.
+     - minor
+     - The conversion decks print C_int at the run's corner, read from the kit's capacitor instance (20.03, 22.03 and 18.03 pF at tt, slow and fast), and count.py reads the residue with it. A log without it fails the readout.
+     - tests/test_count.py checks that a residue of two steps reads 0.2 count more on 22 pF and 0.2 less on 18 pF, and that a log without C_int fails.
 
 Where a clock cycle's time goes (X1)
 ------------------------------------

@@ -26,6 +26,20 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 | conversion | rtl/conversion.sv | reset, settle and window sequence, decision register, steering gates, saturating counter |
 | channel | spice/channel.spice | the blocks wired, the logic in d_cosim (Icarus) with its outputs through their drive resistance |
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| avdd, dvdd, vss | supply | 2.7 to 3.6 V, 1.08 to 1.32 V, 0 | analog and logic rails, one ground |
+| iref | input | analog | 100 nA reference current sunk to vss, from a source with at most 1 pF on the pin |
+| ce | inout | analog | counter electrode, held at vcm |
+| vcm | output | analog | reference for the working-electrode bias, at most 1 nA and no signal current |
+| clk, phi | input | dvdd | 256 kHz update clock, and the reference square wave moving on its rising edges |
+| rst_n | input | dvdd | active-low reset (the loop runs from the second rising clk edge after release) |
+| range | input | dvdd | 0 for 100 nA and 1 for 10 nA, registered on clk (a change before done restarts the settle) |
+| nsel2 to nsel0 | input | dvdd | N = 256 x 2^nsel, and 8192 for 6 and 7 |
+| done, count13 to count0 | output | dvdd | conversion finished, and the 14-bit two's-complement count |
+
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole CI run (`.ci/run`) of build 0e7002a on a clean clone with an empty HOME. It took 1131 s on 8 cores (8963 CPU-s by /usr/bin/time -v) and ended SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
