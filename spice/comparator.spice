@@ -15,18 +15,31 @@ xevaldrv_n eval up vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ drives tail and fo
 xevaldrv_p eval up avdd avdd sg13_hv_pmos w=1.5u l=0.45u ng=1 $ rising edge starts evaluation
 
 * INPUT FILTERS
-* The pair's gate charge moves by about 33 fC at each clock edge. Each input takes it from its own
-* 100 ns filter, so the integrator output and the reference tap see it slowly and the OTA keeps up.
-* The filters are equal, so their kicks cancel in the decision.
-xrfilter_in in in_filtered vss rhigh w=0.5u l=67.3u b=1 $ 400 kOhm, slower than the OTA recovers x
-xcfilter_in in_filtered vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, a larger one upsets the decision after a 300 mV overdrive
+* Equal on both inputs, so the followers' own gate kicks reach the integrator output and the
+* reference tap slowly and cancel in the decision.
+xrfilter_in in in_filtered vss rhigh w=0.5u l=67.3u b=1 $ 400 kOhm, slower than the OTA recovers
+xcfilter_in in_filtered vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, holds the follower kick to about 30 mV
 xrfilter_ref ref ref_filtered vss rhigh w=0.5u l=67.3u b=1 $ matched to rfilter_in
 xcfilter_ref ref_filtered vss cap_cmim w=12.9u l=12.9u $ matched to cfilter_in
 
+* INPUT FOLLOWERS
+* The pair's gate charge moves by about 33 fC at each clock edge. The followers supply it, because
+* the reference tap (4 MOhm) took 3 to 4 us to recover and sat 7 to 13 mV above vcm at the decision.
+xfollow_in vss in_filtered in_shifted in_shifted sg13_hv_pmos w=4u l=4u ng=1 $ 16 um2, adds 1.6 mV to the offset sigma
+xfollow_ref vss ref_filtered ref_shifted ref_shifted sg13_hv_pmos w=4u l=4u ng=1 $ matched to follow_in, own well
+xbias_in avdd in_shifted vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm as the tap, 58 nA at slow, 207 nA at fast
+xbias_ref avdd ref_shifted vss rhigh w=0.5u l=192.6u b=13 $ matched to bias_in
+
+* The follower's n-well and the route to the pair load each shifted node. Without the load, the
+* comparator testbench at fast, dvdd 1.32 V and avdd 2.7 V stopped with a time step too small at
+* the first evaluation edge.
+cwire_in_shifted in_shifted vss 10f $ n-well and route, about 50 um
+cwire_ref_shifted ref_shifted vss 10f $ as cwire_in_shifted
+
 * STRONGARM
 xtail tail eval vss vss sg13_hv_nmos w=0.4u l=8u ng=1 $ 5 uA at slow, sets the pair near gm/ID 11
-xin_p sidea in_filtered tail vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um2, offset sigma 3.5 mV
-xin_n sideb ref_filtered tail vss sg13_hv_nmos w=4u l=2u ng=1 $ matched to in_p
+xin_p sidea in_shifted tail vss sg13_hv_nmos w=4u l=2u ng=1 $ 8 um2, offset sigma 3.5 mV
+xin_n sideb ref_shifted tail vss sg13_hv_nmos w=4u l=2u ng=1 $ matched to in_p
 xlatch_na outa outb sidea vss sg13_hv_nmos w=1u l=1u ng=1 $ regeneration, tau under 1 ns at slow
 xlatch_nb outb outa sideb vss sg13_hv_nmos w=1u l=1u ng=1 $ matched to latch_na
 xlatch_pa outa outb avdd avdd sg13_hv_pmos w=1u l=1u ng=1 $ tau 1.2 ns at slow, L=1u for mismatch
