@@ -6,6 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gmid  # noqa: E402
 
 AVT_NMOS = 7e-3 * 1e-6  # V m, the kit's hv NMOS threshold mismatch coefficient
+AVT_PMOS = 4.5e-3 * 1e-6  # V m, the same for the hv PMOS
 
 
 def row_at_vgs(kind, corner, length_um, vgs):
@@ -65,13 +66,31 @@ def main():
           f"at 1 V overdrive (kickback)")
 
     # INPUT FILTERS
-    # The gate charge comes from a local capacitor and reaches the integrator output through a
-    # resistor slower than the OTA. The capacitor stays small because a 300 mV step on the 2 us
-    # testbench stand-in must still settle to 0.5 mV at the next decision.
-    kick = 33e-15
+    # The followers take the pair's gate charge, and their own gate kick (about 8 fC at slow) comes
+    # from a local capacitor and reaches the integrator output through a resistor slower than the OTA.
+    kick = 8e-15
     filter_resistance, filter_capacitance = 400e3, 0.25e-12
     print(f"{'input filter':12s} rhigh {filter_resistance / 1e3:.0f} kOhm, cap_cmim {filter_capacitance * 1e12:.2f} pF: "
-          f"{filter_resistance * filter_capacitance * 1e9:.0f} ns, {kick / filter_capacitance * 1e3:.0f} mV common-mode kick")
+          f"{filter_resistance * filter_capacitance * 1e9:.0f} ns, {kick / filter_capacitance * 1e3:.0f} mV follower kick")
+
+    # INPUT FOLLOWERS
+    # Area from the offset they may add, then the bias current from the rhigh's headroom above
+    # vcm + |vgs|. rhigh is 1.31 times nominal at slow and 0.70 times at fast (testbench).
+    follower_sigma = 1.6e-3
+    follower_area = (math.sqrt(2) * AVT_PMOS / follower_sigma) ** 2 * 1e12
+    follower_length = 4.0
+    follower_width = round(follower_area / follower_length)
+    bias_resistance = 8e6
+    for corner, avdd, scale in (("slow", 2.7, 1.31), ("tt", 3.3, 1.0), ("fast", 3.6, 0.70)):
+        current = 100e-9
+        for _ in range(20):
+            vgs = row_at_density("pmos", corner, follower_length, current / follower_width)["vgs"]
+            current = (avdd - avdd / 2 - vgs) / (scale * bias_resistance)
+        show("follow_*", "pmos", follower_width, follower_length,
+             f"{corner}: |vgs| {vgs:.2f} V, {current * 1e9:.0f} nA, {avdd - avdd / 2 - vgs:.2f} V on the bias, "
+             f"33 fC restored in {33e-15 / current * 1e6:.2f} us")
+    print(f"{'':12s} {follower_area:.1f} um2 for {follower_sigma * 1e3:.1f} mV differential sigma, "
+          f"{math.hypot(follower_sigma, offset_sigma) * 1e3:.1f} mV with the pair")
 
     # REGENERATION
     latch_length, latch_width = 1.0, 1.0
