@@ -7,9 +7,8 @@ Jinloq settle with a large comparator offset, 9 nA in quadrature with phi, N = 2
 .include channel_bench.inc
 
 * COMPARATOR OFFSET
-* The reference-side input device gets a lower threshold, so the comparator's offset adds to the
-* reference tap's own offset above vcm. With the tap's 7 mV at slow, -22 mV makes about 15 charge
-* steps of 1.95 mV in all.
+* The reference-side input device gets a lower threshold. The filtered reference sits within 0.3 mV
+* of vcm at the decision, so -26 mV makes about 13.4 charge steps of 1.95 mV in all.
 .param offset_mv=-26
 .csparam offset_mv={offset_mv} decision={tedge + (window_edge + 100.5)*period - 2n}
 .save v(vcm) v(xchannel.xcomparator.ref_filtered)
