@@ -49,12 +49,12 @@ xrflt vcm vcmf vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 1.5 us, keeps the OTA's g
 xcvcmf vcmf vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, small so vcmf trails vcm by little at start-up
 
 * COMPARATOR REFERENCE
-* The comparator's gate charge moves by about 33 fC between precharge and evaluation, so this
-* tap swings by about 28 mV peak to peak at the clock rate. The swing repeats in every cycle and
-* acts as a comparator offset, which the loop chops.
-xrreftop avdd vcmref vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm, 0.19 uA at 3.3 V
-xrrefbot vcmref vss vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm
-xcvcmref vcmref vss cap_cmim w=22.4u l=22.4u $ 0.75 pF, 0.5 mV in 69 us at slow
+* The tap is fed from vcm, so a load on vcm moves the comparator's reference with it. It has no
+* capacitor of its own, because every capacitor here is charged through the vcm divider at start-up
+* and slows vcm. The comparator's 0.25 pF input filter and the resistor's substrate capacitance hold
+* the tap. The followers still kick that filter by about 10 mV at each evaluation edge, and a longer
+* resistor lets less of it reach vcm but settles the tap later.
+xrref vcm vcmref vss rhigh w=0.5u l=210.8u b=9 $ 6.25 MOhm, vcm ripple 0.48 mV at fast, tap 69 us to 0.5 mV at slow
 
 * DUMP FOLLOWER
 * The follower pair returns its bias to a replica divider, not to vcm, because
