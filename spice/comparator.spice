@@ -24,10 +24,10 @@ xcfilter_ref ref_filtered vss cap_cmim w=12.9u l=12.9u $ matched to cfilter_in
 
 * INPUT FOLLOWERS
 * The pair's gate charge moves by about 33 fC at each clock edge. The followers supply it, because
-* the reference tap (4 MOhm) took 3 to 4 us to recover and sat 7 to 13 mV above vcm at the decision.
+* a 4 MOhm reference tap took 3 to 4 us to recover and sat 7 to 13 mV above vcm at the decision.
 xfollow_in vss in_filtered in_shifted in_shifted sg13_hv_pmos w=4u l=4u ng=1 $ 16 um2, adds 1.6 mV to the offset sigma
 xfollow_ref vss ref_filtered ref_shifted ref_shifted sg13_hv_pmos w=4u l=4u ng=1 $ matched to follow_in, own well
-xbias_in avdd in_shifted vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm as the tap, 58 nA at slow, 207 nA at fast
+xbias_in avdd in_shifted vss rhigh w=0.5u l=192.6u b=13 $ 8 MOhm, 58 nA at slow, 207 nA at fast
 xbias_ref avdd ref_shifted vss rhigh w=0.5u l=192.6u b=13 $ matched to bias_in
 
 * The follower's n-well and the route to the pair load each shifted node. Without the load, the
