@@ -44,7 +44,9 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Stability operating point lost at tt.** With the input filters in, gmin and source stepping both failed from a zero start, and the bench read out at -535 mV and a false 95 degree margin. The bench now starts out and x at vdd/2 with .nodeset and converges at every corner, with out within 0.7 mV of vcmf.
 - **Reference tap off vcm at the decision.** The pair's gate charge moves by 29 to 42 fC at each clock edge (comparator bench), and on the reference side the filter drew it from the tap vcmref (4 MOhm Thevenin, 0.75 pF), which recovers with about 3 to 4 us. At the decision the filtered reference sat 12.87 mV above vcm at tt in the excursion bench of build 39d328a, and 6.84, 10.72 and 12.79 mV above at slow, tt and fast against a replica tap with a stiff vcm (a hand deck of the comparator alone). This offset added to the threshold shift of the settle_offset deck, whose count read -4 against an ideal of 0.07 at slow. Matched PMOS followers (4u/4u, each in its own well, biased by an 8 MOhm rhigh from avdd) now sit between the filters and the pair and supply the gate charge. On build 8d22a78 the filtered reference sits 0.22 mV above vcm at slow in the settle_offset deck, whose count reads 0 (corrected -0.02), and the kick charge at the comparator bench's input falls to 4.2 to 5.6 fC. The CE excursion at tt fell from 9.78 to 6.03 mV. The followers cost 0.23 uA of avdd at tt (real deck, 6.01 against 5.78 uA), two MOS and two rhigh in every whole-channel run, and 1.6 mV of offset sigma (3.8 mV with the pair). All figures are from signoff sim on the schematic.
 - **Time step too small at the first evaluation edge.** With only device capacitance on the followers' sources, the comparator bench at fast with dvdd 1.32 V and avdd 2.7 V stopped with a 1.25e-20 s step at 1.957 us, on the first falling clock edge. The other eleven corner and rail pairings ran. A 10 fF load on each follower source, which stands for its n-well and the route to the pair, lets all twelve run, with delays of 8.9 to 13.5 ns and no wrong decision.
-- **Excursion bench reads above 2 mV.** The excursion bench draws 1 nA of electrode bias from vcm, which moves vcm by -2.20, -2.92 and -1.49 mV at tt, slow and fast (vcm_dc_mv) while the tap stays at avdd/2. Its ref_offset_mv reads 2.38, 3.15 and 1.61 mV, of which the comparator's own part is 0.19, 0.23 and 0.12 mV. A tap fed from vcm through its 8 MOhm, with no divider to avdd, brought ref_offset_mv to 0.23 and 0.26 mV at tt and slow with a vcm ripple of 0.115 and 0.087 mV, but the startup bench then settled in 166.8 us at slow against 100 us, so it was not taken. This is not fixed.
+- **Excursion bench reads above 2 mV.** The excursion bench draws 1 nA of electrode bias from vcm, which moves vcm by -2.20, -2.92 and -1.49 mV at tt, slow and fast (vcm_dc_mv) while the tap stays at avdd/2. Its ref_offset_mv reads 2.38, 3.15 and 1.61 mV, of which the comparator's own part is 0.19, 0.23 and 0.12 mV. A tap fed from vcm through its 8 MOhm, with no divider to avdd, brought ref_offset_mv to 0.23 and 0.26 mV at tt and slow with a vcm ripple of 0.115 and 0.087 mV, but the startup bench then settled in 166.8 us at slow against 100 us, so it was not taken. The tap is now fed from vcm through 6.25 MOhm with no capacitor of its own (next two notes), and ref_offset_mv reads 0.15, 0.37 and -0.15 mV at tt, slow and fast.
+- **A capacitor on the tap slows vcm.** Fed from vcm, every capacitor on the tap is charged through the vcm divider at start-up, so vcm itself settles later. In the startup bench at slow (hand copies of the deck written by signoff sim), vcm came within 0.5 mV in 44.1 us with the divider tap, in 62.5 us with 1 MOhm and 0.25 pF on the tap and in 72.7 us with 4 MOhm and 0.25 pF, and the tap in 63.5 and 77.5 us. The comparator's 0.25 pF input filter and the resistor's substrate capacitance already hold the tap, so it has no capacitor of its own.
+- **vcm ripple against tap settling.** The followers still kick the reference filter by 10 to 12 mV at each evaluation edge, and part of that charge reaches vcm through the tap resistor before the filter recovers. A longer resistor lets less through but settles the tap later. A hand deck of the comparator on a copy of the vcm network (clock running, 1 nA drawn from vcm) read 0.96 mV of vcm ripple at tt with 1 MOhm and 0.25 pF, 0.45 mV with 4 MOhm and 0.27 mV with 6 MOhm. With 6 MOhm the tap settled in 68.4 us at slow, but the excursion bench read a vcm ripple of 0.504 mV at fast against 0.5 mV. With 6.5 MOhm the tap took 70.4 us at slow against the 70 us share of the start-up. Two sections (3 MOhm, 0.1 pF and 3 MOhm) and a capacitor from the tap to avdd, which holds the tap near avdd/2 during the ramp, gave no better pair of figures. A capacitor from the tap to vcmf settled in 58 us, but it put 4 to 5 mV of ripple on vcmf. The tap is 6.25 MOhm, which settles in 69.4 us at slow with a vcm ripple of 0.481 mV at fast, so both margins are thin. More margin needs a smaller kick from the comparator or a faster vcm divider. Without the divider to avdd, the real deck at tt draws 5.82 uA of avdd against 6.01 uA, with its corrected count unchanged at 57.29.
 - **Settle count misses at 17 steps of total offset.** With the reference offset gone, the settle_offset deck at slow with offset_mv at -33 (33.2 mV in all, 17.0 charge steps) read a count of -6 against 0.07 (corrected -0.12). Build 39d328a read -4 at 16.9 steps, so the raw count follows the total offset, whatever its source.
 
 
