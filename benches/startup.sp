@@ -9,6 +9,7 @@ startup: bias currents and the references after the supplies ramp from zero
 vavdd avdd 0 pwl(0 0 10u {vdd})
 vdig dvdd 0 pwl(0 0 10u {dvdd})
 iref avdd iref pwl(0 0 10u 100n)
+ciref iref 0 1p $ as in the conversion benches
 
 * LOADS
 * The integrator sits in unity feedback, as during reset, with its plates on its output.
