@@ -12,6 +12,15 @@ xmn0c ng iref n0 vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, vgs below the unit'
 * their drains. The decoupling keeps it still.
 xciref iref vss cap_cmim w=36.5u l=36.5u $ 2 pF
 
+* START-UP AID
+* The supply ramp lifts kick through its capacitor, and the follower charges iref until the sense
+* copy sees the units conduct and pulls kick to vss. The follower's gate then sits about 1 V below
+* its source. The aid fires once, on the supply ramp, so a reference current that arrives later
+* starts without it.
+xckick avdd kick cap_cmim w=10u l=10u $ 0.15 pF, 0.07 pF fell short at slow and 0.3 pF overshot at 3.6 V
+xmkick avdd kick iref vss sg13_hv_nmos w=1u l=2u ng=1 $ the units reach 88% of their current 4 us after the ramp at slow
+xmsense kick ng vss vss sg13_hv_nmos w=1u l=10u ng=1 $ twice a unit's current on an eighth of its gate
+
 * copy to the source reference
 xmn1 n1 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
 xmn1c isrc iref n1 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
