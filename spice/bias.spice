@@ -1,11 +1,11 @@
 .subckt bias avdd vss iref vcm vcmf vcmref dump iota isrc isnk
 
 * NMOS REFERENCE MIRROR
-* The units are as long as start-up allows, because the source and sink full scales rest on
-* these copies. Their gate charge and the 2 pF below are slewed by iref alone, and L=100u gave
-* 116 us to settle at the slow corner.
-xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drains near 0.4 V
-xmn0 n0 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ gm/ID 8, copies match to 0.7 to 0.9%
+* The units are long, because the source and sink full scales rest on these copies. The start-up
+* aid below charges their gates and the 2 pF. Units of 2u/80u matched better still, but their
+* currents settled in 70 to 85 us at ss, 3.6 V and 0 C as the aid's sizes moved by 10%.
+xrcas iref ng vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 0.3 V holds the unit drains near 0.45 V
+xmn0 n0 ng vss vss sg13_hv_nmos w=2u l=60u ng=1 $ gm/ID 6.9, a pair matches to 0.6%
 xmn0c ng iref n0 vss sg13_hv_nmos w=3u l=4u ng=1 $ gm/ID 20, vgs below the unit's
 
 * The reference gate node sits on 3 MOhm and five cascode gates, so steering edges kick it through
@@ -17,34 +17,35 @@ xciref iref vss cap_cmim w=36.5u l=36.5u $ 2 pF
 * copy sees the units conduct and pulls kick to vss. The follower's gate then sits about 1 V below
 * its source. The aid fires once, on the supply ramp, so a reference current that arrives later
 * starts without it.
-xckick avdd kick cap_cmim w=10u l=10u $ 0.15 pF, 0.07 pF fell short at slow and 0.3 pF overshot at 3.6 V
-xmkick avdd kick iref vss sg13_hv_nmos w=1u l=2u ng=1 $ the units reach 88% of their current 4 us after the ramp at slow
-xmsense kick ng vss vss sg13_hv_nmos w=1u l=10u ng=1 $ twice a unit's current on an eighth of its gate
+xckick avdd kick cap_cmim w=10u l=10u $ 0.15 pF, with 0.11 pF the currents took 74 us at slow
+xmkick avdd kick iref vss sg13_hv_nmos w=1u l=2u ng=1 $ iref within 5% of its final voltage as the ramp ends at slow
+xmsense kick ng vss vss sg13_hv_nmos w=2u l=10u ng=1 $ six units' current, 1u/10u let iref overshoot at 3.6 V
 
 * copy to the source reference
-xmn1 n1 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
+xmn1 n1 ng vss vss sg13_hv_nmos w=2u l=60u ng=1 $ unit
 xmn1c isrc iref n1 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 
 * copy to the integrator
 * The OTA bias needs no matching, so its copy is the unit width at a fifth of the length,
-* trimmed to 7.8u for the short-channel shift, rather than five fingers that slow start-up.
-xmn2 n2 ng vss vss sg13_hv_nmos w=2u l=7.8u ng=1 $ 0.5 uA
+* trimmed to 11.8u for the short-channel shift, rather than five fingers that slow start-up.
+xmn2 n2 ng vss vss sg13_hv_nmos w=2u l=11.8u ng=1 $ 0.5 uA
 xmn2c iota iref n2 vss sg13_hv_nmos w=15u l=4u ng=5 $ five unit cascode fingers
 
 * copy to the pmos mirror
-xmn3 n3 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
+xmn3 n3 ng vss vss sg13_hv_nmos w=2u l=60u ng=1 $ unit
 xmn3c pg iref n3 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 
 * copy to the dump follower
-xmn4 n4 ng vss vss sg13_hv_nmos w=2u l=40u ng=1 $ unit
+xmn4 n4 ng vss vss sg13_hv_nmos w=2u l=60u ng=1 $ unit
 xmn4c fb iref n4 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 
 * PMOS MIRROR
-* Larger units would match better, but the dump copy then moves the dump offset at the slow
-* corner (22.3 to 22.5 mV at 6.6u/32u), so the units stay small.
-xmp0 pg pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm/gds near 4000 so no cascode
-xmp1 isnk pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the sink reference
-xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ unit, to the dump follower
+* Going from 3.3u/8u to 3.3u/16u took the sink full-scale sigma from 1.86% to 1.55% over the
+* ranges samples at tt and moved the dump offset at slow by 0.1 mV. Twice the width as well
+* gained only 0.03% more.
+xmp0 pg pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ gm/ID 9.2, gm/gds near 12000 so no cascode
+xmp1 isnk pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ unit, to the sink reference
+xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ unit, to the dump follower
 
 * COMMON-MODE DIVIDER
 * Nothing that switches hangs on vcm, so the divider only has to hold its DC against the
