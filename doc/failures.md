@@ -19,11 +19,11 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Time step too small in the startup bench.** With the new bias units the startup bench at tt stopped 2.56 us into the supply ramp (trouble at iref), and with 1 to 1.5 um wide units it had stopped at slow as well. The bias nodes carry a few nA there, so their charge is below ngspice's default charge tolerance (1e-14 C), as in the ranges samples below. The startup bench now sets chgtol=1e-16 and runs at every corner.
 - **References too slow to 0.5 mV.** With the first vcmf filter (12 MOhm, 0.75 pF) and a 2 x 12 MOhm, 1 pF comparator tap, vcm took 85.8 us, vcmf 90.2 us and the tap 108.6 us to come within 0.5 mV at slow, because rhigh is 1.33 times its nominal value at 0 C and long rhigh adds its own substrate capacitance. The vcm divider is now 2 x 4 MOhm with 1 pF, the vcmf filter 3 MOhm with 0.5 pF and the tap 2 x 8 MOhm with 0.75 pF (47.0, 59.9 and 69.2 us at slow).
 - **Start-up of 126 us with the reference load.** The startup bench drove iref from a bare source, while every conversion deck hangs 1 pF on it. With the 1 pF the bench read 101.7 us at tt and 125.95 us at slow, and vcmf took 83.1 us at slow because the OTA bias came up late (signoff sim of build 1bfbfd6, schematic). A start-up aid now charges iref on the supply ramp: a 0.15 pF capacitor from avdd lifts kick, an NMOS follower from avdd charges iref, and a sense copy on ng pulls kick to vss once the units conduct. With the 2u/40u units this gave 51.5, 69.5 and 35.0 us at tt, slow and fast, the rest set by vcmref.
-- **First aid let go too early at slow.** A 0.5u/10u follower ran out of gate drive at ss and 2.7 V, because kick only reaches about 2.5 V and the follower's threshold rises with its source. The sense copy released it with the units at about 80% of their current, and the rest settled with the reference node's own time constant of about 20 us (its 3.5 pF against the 3 MOhm plus 1/gm of the branch), so the currents took 73.0 us at slow (signoff sim). A 1u/2u follower brings iref within 5% of its final voltage by the end of the ramp.
+- **First aid let go too early at slow.** A 0.5u/10u follower ran out of gate drive at ss and 2.7 V, because kick only reaches about 2.5 V and the follower's threshold rises with its source. The sense copy released it with the units at about 80% of their current, and the rest settled with the reference node's own time constant of about 20 us (its 3.5 pF against the 3 MOhm plus 1/gm of the branch), so the currents took 73.0 us at slow (signoff sim of a trial on build 1bfbfd6). A 1u/2u follower brings iref within 5% of its final voltage by the end of the ramp.
 - **Aid sizes trade slow against 3.6 V.** The charge on kick grows with avdd. With the 1u/2u follower and 2u/40u units, a 0.07 pF kick capacitor left the currents at 75.0 us at slow and a 0.3 pF one overshot to 78.4 us at ss, 3.6 V and 0 C. With the first follower, a weaker 0.5u/20u sense copy overshot to 75.0 us at tt (hand runs of the startup decks written by signoff sim, bias block swapped, at the three corners and the crossings).
 - **Hold device removed.** A 1u/1u PMOS with its gate at avdd was meant to keep kick up while the units are off, but it leaked 0.015 pA at tt, less than the sense copy draws at rest, so it held nothing.
-- **Longer units with the first aid.** With 2u/80u NMOS units and 3.3u/16u PMOS units, the aid sized for 2u/40u units overshot to 91.6 us at ss, 3.6 V and 0 C and to 80.2 us at ff, 3.3 V and 27 C with wcs passives. Over 30 aid sizes the best still took 70.5 us at ss, 3.6 V and 0 C, and sizes 10% apart took up to 85 us. The units are now 2u/60u with a 2u/10u sense copy (62.8 us there, 69.5 us at slow, set by vcmref).
-- **Mismatch draws follow the instance list.** With the aid in, the 20 ranges samples at tt gave full-scale sigmas of 1.43% and 1.86% on the 100 nA range and 1.92% and 2.09% on the 10 nA range, against 0.90%, 1.86%, 1.23% and 2.17% before. The old bias block with three unconnected devices in the aid's place gives the same figures to four digits, so the samples drew new values for the later devices and the aid changed nothing. Sizes are therefore compared on one instance list.
+- **Longer units with the first aid.** With 2u/80u NMOS units and 3.3u/16u PMOS units, the aid sized for 2u/40u units overshot to 91.6 us at ss, 3.6 V and 0 C and to 80.2 us at ff, 3.3 V and 27 C with wcs passives. Over 30 aid sizes the best still took 70.5 us at ss, 3.6 V and 0 C, and sizes 10% apart took up to 85 us. The units are now 2u/60u with a 2u/10u sense copy, which settle in 62.8 us there and 67.0 us at slow, so vcmref sets the row at 71.8 and 69.5 us (hand runs as above, then signoff sim of build 922c85f).
+- **Mismatch draws follow the instance list.** With the aid in, the 20 ranges samples at tt gave full-scale sigmas of 1.43% and 1.86% on the 100 nA range and 1.92% and 2.09% on the 10 nA range, against 0.90%, 1.86%, 1.23% and 2.17% before (signoff sim of build c9be2c8, and hand runs of its sample decks with the old block). The old bias block with three unconnected devices in the aid's place gives the same figures to four digits, so the samples drew new values for the later devices and the aid changed nothing. Sizes are therefore compared on one instance list.
 - **Nodesets alone prove little.** ngspice reached the bias block's operating point only through dynamic gmin stepping, which starts every copy from the same point whatever its nodeset. The startup_op deck therefore also runs each copy for 1 ms from its own initial state with the supply up.
 
 
