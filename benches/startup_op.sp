@@ -14,6 +14,8 @@ xbias avdd 0 iref vcm vcmf vcmref dump iota isrc isnk bias
 
 * COPIES
 * Each copy starts from its own nodeset, so a second operating point shows as a copy that differs.
+* ngspice reaches this circuit's operating point only by gmin stepping, which sets the nodesets
+* aside, so the transient at the end also runs every copy from its own initial state.
 vavdd avdd 0 {vdd}
 xfree avdd loaded
 xlow avdd loaded
