@@ -27,13 +27,13 @@ xkicked avdd loaded
 .nodeset v(xlow.iref)=0 v(xlow.xbias.ng)=0 v(xlow.xbias.pg)=0 v(xlow.xbias.kick)=0
 .nodeset v(xlow.xbias.n0)=0 v(xlow.xbias.n1)=0 v(xlow.xbias.n2)=0 v(xlow.xbias.n3)=0 v(xlow.xbias.n4)=0
 .nodeset v(xlow.xbias.fa)=0 v(xlow.xbias.fb)=0 v(xlow.xbias.mid)=0
-.nodeset v(xlow.vcm)=0 v(xlow.vcmf)=0 v(xlow.vcmref)=0
+.nodeset v(xlow.vcm)=0 v(xlow.vcmf)=0
 
 * every node at avdd
 .nodeset v(xhigh.iref)={vdd} v(xhigh.xbias.ng)={vdd} v(xhigh.xbias.pg)={vdd} v(xhigh.xbias.kick)={vdd}
 .nodeset v(xhigh.xbias.n0)={vdd} v(xhigh.xbias.n1)={vdd} v(xhigh.xbias.n2)={vdd} v(xhigh.xbias.n3)={vdd}
 .nodeset v(xhigh.xbias.n4)={vdd} v(xhigh.xbias.fa)={vdd} v(xhigh.xbias.fb)={vdd} v(xhigh.xbias.mid)={vdd}
-.nodeset v(xhigh.vcm)={vdd} v(xhigh.vcmf)={vdd} v(xhigh.vcmref)={vdd}
+.nodeset v(xhigh.vcm)={vdd} v(xhigh.vcmf)={vdd}
 
 * both mirrors off, aid released
 .nodeset v(xoff.iref)=0 v(xoff.xbias.ng)=0 v(xoff.xbias.kick)=0 v(xoff.xbias.pg)={vdd}
@@ -48,8 +48,8 @@ xkicked avdd loaded
 .ic v(xhigh.iref)={vdd} v(xhigh.xbias.ng)={vdd} v(xhigh.xbias.pg)={vdd} v(xhigh.xbias.kick)={vdd}
 .ic v(xhigh.xbias.n0)={vdd} v(xhigh.xbias.n1)={vdd} v(xhigh.xbias.n2)={vdd} v(xhigh.xbias.n3)={vdd}
 .ic v(xhigh.xbias.n4)={vdd} v(xhigh.xbias.fa)={vdd} v(xhigh.xbias.fb)={vdd} v(xhigh.xbias.mid)={vdd}
-.ic v(xhigh.vcm)={vdd} v(xhigh.vcmf)={vdd} v(xhigh.vcmref)={vdd} v(xhigh.xbias.xciref.1)={vdd}
-.ic v(xhigh.xbias.xcvcm.1)={vdd} v(xhigh.xbias.xcvcmf.1)={vdd} v(xhigh.xbias.xcvcmref.1)={vdd}
+.ic v(xhigh.vcm)={vdd} v(xhigh.vcmf)={vdd} v(xhigh.xbias.xciref.1)={vdd}
+.ic v(xhigh.xbias.xcvcm.1)={vdd} v(xhigh.xbias.xcvcmf.1)={vdd}
 .ic v(xhigh.xbias.xcmid.1)={vdd} v(xhigh.xbias.xckick.1)={vdd}
 .ic v(xoff.iref)=0 v(xoff.xbias.ng)=0 v(xoff.xbias.kick)=0 v(xoff.xbias.pg)={vdd} v(xoff.xbias.xckick.1)={vdd}
 .ic v(xkicked.iref)=0 v(xkicked.xbias.ng)=0 v(xkicked.xbias.kick)={vdd} v(xkicked.xbias.pg)={vdd}
