@@ -7,8 +7,8 @@ Jinloq settle with a large comparator offset, 9 nA in quadrature with phi, N = 2
 .include channel_bench.inc
 
 * COMPARATOR OFFSET
-* The reference-side input device gets a lower threshold. The filtered reference sits within 0.3 mV
-* of vcm at the decision, so -26 mV makes about 13.4 charge steps of 1.95 mV in all.
+* The reference-side input device gets a lower threshold. The filtered reference sits about 0.4 mV
+* above vcm at the decision at slow, so -26 mV makes about 13.5 charge steps of 1.95 mV in all.
 .param offset_mv=-26
 .csparam offset_mv={offset_mv} decision={tedge + (window_edge + 100.5)*period - 2n}
 .save v(vcm) v(xchannel.xcomparator.ref_filtered)

@@ -196,7 +196,7 @@ Review of the closed channel
 
 A third review read build a18cb09, on which every transistor row was met on the schematic at tt, slow
 and fast, ran its whole-channel benches again and read the landed files against the specification.
-X1 and X6 are taken here. X2 to X5 and X7 to X10 are not taken yet.
+Every finding of this review is taken here.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,12 @@ X1 and X6 are taken here. X2 to X5 and X7 to X10 are not taken yet.
      - serious
      - Each polarity steers all ten branches with one switch pair, driven from the up-shifter's own edges, and static range switches join the coarse branches to the fine one on the 100 nA range (source_sink holds 42 MOS instead of 108). The logic's outputs drive the shifters through their 3 kOhm drive resistance instead of kit buffers. trtol is 7 instead of 3. The edge guard stays.
      - A whole real run at slow takes 272 CPU-s by ngspice's analysis time (signoff sim of build c7faf43 alone on the machine, schematic), against 300 and the 180 aimed at, and 258 CPU-s in the CI run below. In that run the corrected real counts are 57.08, 58.15 and 57.22 at tt, slow and fast (57.08, 58.15 and 57.21 before) and the quadrature counts -57.50, -57.93 and -57.59, as before. The avdd current is 5.78 uA at tt. make robustness ran all 111 runs on build c0cf4ec to their end, 64 cycles into the window, in 11035 CPU-s (doc/robustness.md). The CI run of build 0e7002a on a clean clone with an empty HOME took 1131 s on 8 cores and 8963 CPU-s by /usr/bin/time -v (8871 user, 93 system), against 2667 s and 20729 CPU-s for build 752e232. Its 29 conversion runs (real, quadrature, zero and the 20 zero samples) took 7972 CPU-s by ngspice's figures. For the complete list on the same machine, an extraction that slows every simulation by a fifth adds 1790 CPU-s, the agreement bench's three whole real runs extracted about 980, four faults aimed at short benches, each rerun at three corners at up to 60 CPU-s a run extracted, about 860, and the model bench and the logic flow an allowance of 600. That is about 13200 CPU-s, or 28 minutes on 8 cores at the 99% use of this run, and 44 minutes on a machine 1.6 times slower (89 against 56 minutes for the review's CI runs), under the 60-minute budget. The 180 CPU-s aim is not reached. The comparator's StrongARM, untouched, took half the iterations of build fb49c58, and the edge guard takes a seventh of those of this build (tables below).
-@@X2X5@@   * - X3
+   * - X2
+     - The startup bench drove iref from a bare source, while every conversion deck hangs 1 pF on it. With that 1 pF it read 125.95 us at slow and 101.7 us at tt against the 100 us row.
+     - serious
+     - The startup bench carries the 1 pF. A start-up aid in the bias block (xckick, xmkick, xmsense) lifts a node from the supply ramp through 0.15 pF, and an NMOS follower from avdd charges iref until a small copy of the mirror sees the units conduct and pulls the follower's gate to vss. At rest the follower's gate sits about 1 V below its source, so it leaks at most 2.1 fA into iref. The aid fires on the supply ramp only, so a reference current that arrives later starts without it (73.7 us after iref at tt, a hand run of the startup deck with iref delayed to 200 us). The faster start let the mirror units grow to 2u/60u (NMOS) and 3.3u/16u (PMOS). The README's port table allows at most 1 pF on iref.
+     - startup bench with 1 pF on iref, signoff sim of build 48af515, schematic: 56.1, 75.6 and 48.4 us at tt, slow and fast, set at slow by the comparator's tap (75.6 us), with the bias currents at 66.7 us. make crossings on the same build: 75.6, 78.7, 59.2, 49.4 and 73.5 us at the five crossings (doc/crossings.md). benches/startup_op.sp runs five copies of the bias block from different starting states, mirrors off with the aid released among them, and all meet the same operating point within 0.004 mV and 0.4 pA at tt, slow and fast, by the operating point and by a 1 ms transient from each state. The full-scale sigma of V8 with the longer units, on the same 20 draws at tt (a hand run of the ranges samples on build 922c85f of the aid's branch): 1.10% and 1.28% for source and sink on the 100 nA range and 1.60% and 1.61% on the 10 nA range, against 1.43%, 1.86%, 1.92% and 2.09% with the units of build c34c658. Units of 2u/80u reached 0.93% to 1.53% but their start-up swung between 70 and 85 us at slow_cold_high as the aid's sizes moved by 10%, so they were not taken. Still above 1%, listed as pending (full_scale_sigma).
+   * - X3
      - A range change never restarted the conversion. Stepping from 100 nA to 10 nA one cycle before the window left up to 10 steps of the old range's residue, and a change inside the window mixed two full scales with done asserted.
      - serious
      - The logic registers the range on the clock (rng), and a change before done returns the sequence to its settle with the count cleared, so the window opens at the first rising phi edge after 32 settle cycles on the new range. A change after done leaves the count as it is, and rng follows.
@@ -222,6 +227,11 @@ X1 and X6 are taken here. X2 to X5 and X7 to X10 are not taken yet.
      - serious
      - rst_n is released through two flip-flops, so reset_int stays asserted through two rising clock edges after rst_n rises, at least one whole clock period (3.9 us). The benches raise rst_n one period earlier than before, so the loop is still freed at edge 6 and every window keeps its timing.
      - The Icarus loop model discharges C_int with a 100 ns time constant whenever reset_int is asserted or rst_n is low, and clips the integrator at 1 V. After 400 cycles of 50 nA in phase on the 10 nA range, a 200 ns rst_n pulse ending 10 ns before an edge, 36 cycles before a rising phi edge, gives a count of -2 against 0, with reset_int held 3915 ns. On the logic of build a18cb09 it reads 34 and reset_int falls 10 ns after rst_n. On transistors (benches/short_reset.sp, 45 nA in phase with phi until 300 ns before the pulse, then no input, signoff sim, schematic, 377 to 422 CPU-s by ngspice each): the overload leaves 0.92 V on C_int at tt and 0.74 V at slow, and the pulse leaves 13 mV and 40 mV (20 charge steps at slow), because the reset switch's time constant is about 47 ns at tt. With this build's logic (39d328a) the raw count is 0 at tt and at slow (corrected -0.29 and 0.05). With the logic of build a18cb09 it is 0 at tt and 34 at slow (20.9% FS), where the window opens with 70 mV still on C_int.
+   * - X5
+     - At every decision the comparator's filtered reference sat 10.7 mV above vcm, because the input pair's gate charge kicked the 4 MOhm tap while the OTA drove the other input. With a 3 sigma random offset the total reached 16 to 18 charge steps on the 10 nA range.
+     - serious
+     - Matched PMOS followers (4u/4u, each in its own well, biased by 8 MOhm rhigh from avdd) now sit between the comparator's input filters and its pair, so the followers supply the pair's gate charge. The tap is fed from vcm through 6.25 MOhm with no capacitor of its own, so the 1 nA that the electrode bias may draw from vcm moves the reference too. The followers add 1.6 mV to the offset sigma (3.8 mV with the pair), two MOS and two rhigh, and the whole tap change saves 0.19 uA of avdd.
+     - The reference's offset from vcm 2 ns before a falling edge (ref_offset_mv of the excursion bench, signoff sim of build 48af515, schematic): 0.15, 0.37 and -0.15 mV at tt, slow and fast, against 12.87 mV at tt on build 39d328a. The vcm ripple reads 0.31, 0.21 and 0.48 mV (row 0.5 mV) and the CE excursion 5.9, 5.2 and 7.1 mV. The S3 case on transistors (benches/settle_offset.sp, 9 nA in quadrature on the 10 nA range at slow, a threshold shift on the reference-side input device): on build 39d328a, with -26 mV and the 7.06 mV of the tap, 16.9 steps in all, the count read -4 against 0.07 (corrected -0.10), which misses. On build 48af515 the reference adds 0.37 mV at the decision. With -26 mV, 13.5 steps in all, the count reads 0 (corrected 0.09), and with -33 mV, 17.1 steps in all, it reads -6 (corrected -0.12), so about 13 steps of total offset still settle within the 32 cycles and 17 do not (signoff sim at slow, schematic, 277 and 273 CPU-s by ngspice). A 17-step total now needs a random offset near 9 sigma, where 3 sigma gives about 6 steps with the followers.
    * - X6
      - Convergence was shown on the 100 nA deck only. The 10 nA decks kept the default chgtol of 1e-14 C against a 39 fC charge packet, and the quadrature deck had moved 0.24 count with the truncation tolerance.
      - serious
@@ -231,7 +241,7 @@ X1 and X6 are taken here. X2 to X5 and X7 to X10 are not taken yet.
      - The stability bench biased the OTA from an ideal 0.5 uA and an ideal vcmf.
      - minor
      - Each case of the stability bench has its own bias block with 100 nA and 1 pF on its iref. The OTA takes iota and vcmf from it, source and sink take isrc, isnk and the dump, and the comparator takes vcmref, as in the channel. The electrode returns to a source that follows the case's vcm, as the working electrode does in the conversion benches.
-     - stability bench, signoff sim of build 9b903df, schematic: lowest margin 80.6, 80.2 and 80.4 deg at tt, slow and fast (80.1, 79.7 and 80.0 with ideal bias), unity-gain frequency 2.15, 2.24 and 1.93 MHz, gm 36.6, 40.3 and 31.4 uS, out within 0.17 mV and x within 0.08 mV of vcmf. A run costs 12 to 14 CPU-s by ngspice, 3 to 5 more than before.
+     - stability bench, signoff sim of build 9b903df, schematic: lowest margin 80.6, 80.2 and 80.4 deg at tt, slow and fast (80.1, 79.7 and 80.0 with ideal bias). On build 48af515, with the aid and the comparator's followers: 80.8, 80.3 and 80.6 deg, unity-gain frequency 2.16, 2.24 and 1.94 MHz, gm 36.8, 40.3 and 31.7 uS, out within 0.21 mV and x within 0.07 mV of vcmf. A run costs 12 to 14 CPU-s by ngspice, 3 to 5 more than with ideal bias. make crossings gives 80.1 to 81.2 deg at the five crossings.
    * - X8
      - In a clean clone, make test failed at once, because only .ci/run installed pytest.
      - minor
