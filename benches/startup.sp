@@ -16,6 +16,7 @@ ciref iref 0 1p $ as in the conversion benches
 * The comparator holds its clock high, so it rests in precharge and its reference input draws no charge.
 xintegrator avdd 0 follow follow follow follow vcmf iota_load integrator
 xcomparator avdd dvdd 0 follow vcmref clk below comparator
+cwire_vcmref vcmref 0 30f
 rclk dvdd clk 1k
 vx x 0 pwl(0 0 10u {vdd/2})
 

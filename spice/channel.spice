@@ -16,6 +16,7 @@ cwire_ce ce vss 40f
 cwire_out out vss 30f
 cwire_vcm vcm vss 20f
 cwire_dump dump vss 30f
+cwire_vcmref vcmref vss 30f $ tap to the comparator, about 150 um
 
 * PHASES
 xphase dvdd vss phi phi1 phi2 phase_gen

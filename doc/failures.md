@@ -83,6 +83,8 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **A run stopped without the edge guard.** With the steering cut to one pair a polarity (X1 in doc/design_review.rst) the real deck ran to its end at tt, slow and fast without the edge guard, with the same corrected counts and a quarter fewer points. make robustness on that build then stopped the real deck at tt with phi at 2 kHz and a lead of 30 degrees at 59.594 us, on the corner of clock edge 15, with iref named as the trouble. It is the lost pulse corner of the notes above, so the guard stays. Clock and phi from B sources with tanh edges of the same mid-rail slope, which have no corners, stopped the slice at slow at 37.86 us and the same case at tt at 14.62 us, away from any edge, and the cause was not traced.
 - **trtol 7 holds with the new steering.** trtol 7 had stopped runs at phi edges while the steering ran through delay chains (notes above). With each steering pair driven from its shifter's own edges, the real deck reaches its end at every corner with trtol 7, its corrected counts within 0.001 of trtol 3, and so do all 111 runs of make robustness on build c0cf4ec with the guard. trtol 7 is taken.
 - **reltol 3e-4 stops the comparator's regeneration.** With reltol 3e-4, trtol 7 and no edge guard, a whole real run took 182 CPU-s at slow, but it read 58.777 corrected against 58.15, and the runs at tt and fast stopped 14 and 12 ns after a falling clock edge, while the comparator regenerated. reltol stays at 1e-4.
+- **Short reset after an overload, on transistors.** reset_int fell at the first rising edge after rst_n rose, so a 200 ns rst_n pulse after an overload left charge on C_int. At tt the reset switch's time constant is about 47 ns, and the pulse left 13 mV, which the settle removed (count 0 with the logic of build a18cb09). At slow it left 40 mV and the window opened with 70 mV on C_int, so the count read 34 against 0 (benches/short_reset.sp, signoff sim, schematic). reset_int is now released through two flip-flops, and the same deck reads 0 at tt and at slow.
+
 
 ## Benches and flow
 
@@ -92,3 +94,4 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Output step forced a 20 ns time step.** `tran 20n` limits ngspice's largest step to 20 ns, which gave about 200 points a clock cycle between the edges. The decks now ask for a 1 us output step.
 - **Electrode returned to the bias block's vcmf.** When each case of the stability bench got its own bias block, the electrode models at first returned to that block's vcmf, as they had to the ideal source. vcmf is a 3 MOhm, 0.5 pF filter node, so the 100 pF electrode carried x onto the OTA's other input and cancelled most of the loop gain. The 100 nA case read a unity-gain frequency of 63.8 kHz and a false 136.7 deg margin at tt, and the 10 nA case 89.1 deg against 82.4 (signoff sim stability, schematic). In the channel the electrode returns to the working electrode, which the benches drive from vcm through a sensing source, so the stability bench now returns it to a unity-gain source that follows its case's vcm. The margins are then 80.6, 80.2 and 80.4 deg at tt, slow and fast, against 80.1, 79.7 and 80.0 deg with ideal bias (build c34c658).
 - **vmax warnings from the bias dividers.** With the bias blocks in, gmin stepping in the stability bench at fast drove the rhigh of the vcm divider and the vcmf filter past their vmax. The operating point still converged, with the same figures. The bench now starts vcm and vcmf of each case at vdd/2, and the fast run is clean. A warning on the OTA's cascode resistor of the transconductance case remains in the tt run's gmin stepping and moves no figure. Without rshunt the bench now converges at every corner, but with warnings on many more resistors and a singular matrix during gmin stepping, so rshunt stays.
+- **Operating-point bench stopped after the tap change.** Once the comparator's tap lost its capacitor, the tap node of benches/startup_op.sp hung on one rhigh terminal, and a nodeset on it made KLU stop with "the needed element doesn't exist in the matrix" and then "out of memory" at every corner. The bench no longer sets the tap, which follows vcm.
