@@ -46,7 +46,7 @@ def main():
     print(f"rhigh cascode bias {cascode_drop / REFERENCE / 1e6:.1f} MOhm: w=0.5 "
           f"l={rhigh_length(cascode_drop / REFERENCE):.1f} b=9")
     for label, resistance, bends in (("vcm divider half", 4e6, 9), ("replica divider half", 4e6, 9),
-                                     ("vcmf filter", 3e6, 9), ("vcmref tap", 6.25e6, 9)):
+                                     ("vcmf filter", 3e6, 9), ("vcmref tap", 6e6, 9)):
         print(f"rhigh {label} {resistance / 1e6:g} MOhm: w=0.5 l={rhigh_length(resistance, bends=bends):.1f} "
               f"b={bends}")
     for label, capacitance in (("vcm", 1.0), ("vcmf", 0.5), ("replica", 1.0)):
@@ -54,9 +54,9 @@ def main():
 
     # The references must sit within 0.5 mV by 100 us at slow, where rhigh is 1.33 times its
     # nominal value and each rhigh adds some of its own substrate capacitance. The tap's capacitance
-    # is the comparator's input filter and about 0.1 pF at each end of its resistor.
+    # is the comparator's input filter, its 30 fF route and about 0.1 pF at each end of its resistor.
     for label, thevenin, capacitance in (("vcm", 2e6, (1.0 + 0.5) * 1e-12), ("vcmf", 3e6, 0.5e-12),
-                                         ("vcmref", 6.25e6, (0.25 + 0.1) * 1e-12)):
+                                         ("vcmref", 6e6, (0.25 + 0.03 + 0.1) * 1e-12)):
         print(f"{label} time constant {thevenin * capacitance * 1e6:.1f} us nominal, "
               f"{1.33 * thevenin * capacitance * 1e6:.1f} us at slow")
     print(f"divider current at 3.3 V: vcm {3.3 / 8e6 * 1e6:.2f} uA, "

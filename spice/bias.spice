@@ -64,7 +64,7 @@ xcvcmf vcmf vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, small so vcmf trails vcm by l
 * and slows vcm. The comparator's 0.25 pF input filter and the resistor's substrate capacitance hold
 * the tap. The followers still kick that filter by about 10 mV at each evaluation edge, and a longer
 * resistor lets less of it reach vcm but settles the tap later.
-xrref vcm vcmref vss rhigh w=0.5u l=210.8u b=9 $ 6.25 MOhm, vcm ripple 0.48 mV at fast, tap 69 us to 0.5 mV at slow
+xrref vcm vcmref vss rhigh w=0.5u l=202.4u b=9 $ 6 MOhm, vcm ripple 0.47 mV at fast, tap 80 us to 0.5 mV at ss, 3.6 V, 0 C
 
 * DUMP FOLLOWER
 * The follower pair returns its bias to a replica divider, not to vcm, because
