@@ -83,6 +83,7 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **A run stopped without the edge guard.** With the steering cut to one pair a polarity (X1 in doc/design_review.rst) the real deck ran to its end at tt, slow and fast without the edge guard, with the same corrected counts and a quarter fewer points. make robustness on that build then stopped the real deck at tt with phi at 2 kHz and a lead of 30 degrees at 59.594 us, on the corner of clock edge 15, with iref named as the trouble. It is the lost pulse corner of the notes above, so the guard stays. Clock and phi from B sources with tanh edges of the same mid-rail slope, which have no corners, stopped the slice at slow at 37.86 us and the same case at tt at 14.62 us, away from any edge, and the cause was not traced.
 - **trtol 7 holds with the new steering.** trtol 7 had stopped runs at phi edges while the steering ran through delay chains (notes above). With each steering pair driven from its shifter's own edges, the real deck reaches its end at every corner with trtol 7, its corrected counts within 0.001 of trtol 3, and so do all 111 runs of make robustness on build c0cf4ec with the guard. trtol 7 is taken.
 - **reltol 3e-4 stops the comparator's regeneration.** With reltol 3e-4, trtol 7 and no edge guard, a whole real run took 182 CPU-s at slow, but it read 58.777 corrected against 58.15, and the runs at tt and fast stopped 14 and 12 ns after a falling clock edge, while the comparator regenerated. reltol stays at 1e-4.
+- **Time step too small at the comparator's tap.** With the tap fed from vcm and no capacitance of its own, the CI run of build 8966e5a stopped the zero deck at tt and 70 C at 776.39 us and its sample 5 at 540.06 us, 0.4 ns after a falling and 0.5 ns after a rising clock edge, with ngspice naming the internal node of the reference filter's rhigh. The node between the tap and the filter carried only the resistors' own capacitance. The channel now gives the tap its route's wire load (30 fF), and both runs reach their end (counts 0 and 0, signoff sim of the next build with samples 1 to 5, all five and the nominal run finished). The load slowed the start-up to 80.6 us at ss, 3.6 V and 0 C, so the tap resistor went from 6.25 to 6 MOhm. Shorter taps settle sooner but let more of the followers' kick reach vcm (vcm ripple at fast 0.518, 0.492, 0.469 and 0.447 mV at 5.5, 5.75, 6 and 6.25 MOhm, start-up at that crossing 78.0, 78.8, 79.7 and 80.6 us, hand runs of signoff sim).
 - **Short reset after an overload, on transistors.** reset_int fell at the first rising edge after rst_n rose, so a 200 ns rst_n pulse after an overload left charge on C_int. At tt the reset switch's time constant is about 47 ns, and the pulse left 13 mV, which the settle removed (count 0 with the logic of build a18cb09). At slow it left 40 mV and the window opened with 70 mV on C_int, so the count read 34 against 0 (benches/short_reset.sp, signoff sim, schematic). reset_int is now released through two flip-flops, and the same deck reads 0 at tt and at slow.
 
 
