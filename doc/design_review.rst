@@ -104,8 +104,8 @@ was eased for any of them.
 Budgets of the plan
 -------------------
 
-- The avdd current is 5.78 uA at tt with iref included (CI run of build 0e7002a, schematic), under the plan's 6.5 uA and the 12 uA row.
-- The bias block draws 1.29, 0.93 and 1.87 uA at tt, slow and fast (ranges bench, signoff sim of build a18cb09, schematic), over its 1.5 uA at fast. The three rhigh dividers (vcm, the comparator tap and the follower's replica) draw most of it at 3.6 V with rhigh at bcs. Larger dividers would slow the references, whose start-up is already near its row at slow, so the budget stays missed and listed (bias_budget).
+- The avdd current is 5.83 uA at tt with iref included (CI run of build e5145b6, schematic), under the plan's 6.5 uA and the 12 uA row. It was 5.78 uA on build 0e7002a. The comparator's input followers draw 0.23 uA and the tap fed from vcm saves 0.19 uA (hand runs of the real deck at tt).
+- The bias block draws 1.11, 0.81 and 1.56 uA at tt, slow and fast (ranges bench, CI run of build e5145b6, schematic), over its 1.5 uA at fast. It drew 1.29, 0.93 and 1.87 uA before the comparator's tap was fed from vcm. The two rhigh dividers (vcm and the follower's replica) draw most of it at 3.6 V with rhigh at bcs. Larger dividers would slow the references, whose start-up is within 0.3 us of its 80 us aim at ss, 3.6 V and 0 C, so the budget stays missed and listed (bias_budget).
 - The dump's offset is in R4.
 
 Review of the first whole channel
@@ -216,7 +216,7 @@ Every finding of this review is taken here.
      - The startup bench drove iref from a bare source, while every conversion deck hangs 1 pF on it. With that 1 pF it read 125.95 us at slow and 101.7 us at tt against the 100 us row.
      - serious
      - The startup bench carries the 1 pF. A start-up aid in the bias block (xckick, xmkick, xmsense) lifts a node from the supply ramp through 0.15 pF, and an NMOS follower from avdd charges iref until a small copy of the mirror sees the units conduct and pulls the follower's gate to vss. At rest the follower's gate sits about 1 V below its source, so it leaks at most 2.1 fA into iref. The aid fires on the supply ramp only, so a reference current that arrives later starts without it (73.7 us after iref at tt, a hand run of the startup deck with iref delayed to 200 us). The faster start let the mirror units grow to 2u/60u (NMOS) and 3.3u/16u (PMOS). The README's port table allows at most 1 pF on iref.
-     - startup bench with 1 pF on iref, signoff sim of build 48af515, schematic: 56.1, 75.6 and 48.4 us at tt, slow and fast, set at slow by the comparator's tap (75.6 us), with the bias currents at 66.7 us. make crossings on the same build: 75.6, 78.7, 59.2, 49.4 and 73.5 us at the five crossings (doc/crossings.md). benches/startup_op.sp runs five copies of the bias block from different starting states, mirrors off with the aid released among them, and all meet the same operating point within 0.004 mV and 0.4 pA at tt, slow and fast, by the operating point and by a 1 ms transient from each state. The full-scale sigma of V8 with the longer units, on the same 20 draws at tt (a hand run of the ranges samples on build 922c85f of the aid's branch): 1.10% and 1.28% for source and sink on the 100 nA range and 1.60% and 1.61% on the 10 nA range, against 1.43%, 1.86%, 1.92% and 2.09% with the units of build c34c658. Units of 2u/80u reached 0.93% to 1.53% but their start-up swung between 70 and 85 us at slow_cold_high as the aid's sizes moved by 10%, so they were not taken. Still above 1%, listed as pending (full_scale_sigma).
+     - startup bench with 1 pF on iref, CI run of build e5145b6, schematic: 56.8, 76.6 and 48.4 us at tt, slow and fast, set at slow by the comparator's tap (76.6 us), with the bias currents at 66.7 us. make crossings on build 7b1e824: 76.6, 79.7, 59.2, 49.4 and 74.5 us at the five crossings (doc/crossings.md), so the 80 us aim holds with 0.3 us to spare at ss, 3.6 V and 0 C. benches/startup_op.sp runs five copies of the bias block from different starting states, mirrors off with the aid released among them, and all meet the same operating point within 0.004 mV and 0.4 pA at tt, slow and fast, by the operating point and by a 1 ms transient from each state. The full-scale sigma of V8 with the longer units, on the same 20 draws at tt (a hand run of the ranges samples on build 922c85f of the aid's branch): 1.10% and 1.28% for source and sink on the 100 nA range and 1.60% and 1.61% on the 10 nA range, against 1.43%, 1.86%, 1.92% and 2.09% with the units of build c34c658. Units of 2u/80u reached 0.93% to 1.53% but their start-up swung between 70 and 85 us at slow_cold_high as the aid's sizes moved by 10%, so they were not taken. Still above 1%, listed as pending (full_scale_sigma).
    * - X3
      - A range change never restarted the conversion. Stepping from 100 nA to 10 nA one cycle before the window left up to 10 steps of the old range's residue, and a change inside the window mixed two full scales with done asserted.
      - serious
@@ -230,8 +230,8 @@ Every finding of this review is taken here.
    * - X5
      - At every decision the comparator's filtered reference sat 10.7 mV above vcm, because the input pair's gate charge kicked the 4 MOhm tap while the OTA drove the other input. With a 3 sigma random offset the total reached 16 to 18 charge steps on the 10 nA range.
      - serious
-     - Matched PMOS followers (4u/4u, each in its own well, biased by 8 MOhm rhigh from avdd) now sit between the comparator's input filters and its pair, so the followers supply the pair's gate charge. The tap is fed from vcm through 6.25 MOhm with no capacitor of its own, so the 1 nA that the electrode bias may draw from vcm moves the reference too. The followers add 1.6 mV to the offset sigma (3.8 mV with the pair), two MOS and two rhigh, and the whole tap change saves 0.19 uA of avdd.
-     - The reference's offset from vcm 2 ns before a falling edge (ref_offset_mv of the excursion bench, signoff sim of build 48af515, schematic): 0.15, 0.37 and -0.15 mV at tt, slow and fast, against 12.87 mV at tt on build 39d328a. The vcm ripple reads 0.31, 0.21 and 0.48 mV (row 0.5 mV) and the CE excursion 5.9, 5.2 and 7.1 mV. The S3 case on transistors (benches/settle_offset.sp, 9 nA in quadrature on the 10 nA range at slow, a threshold shift on the reference-side input device): on build 39d328a, with -26 mV and the 7.06 mV of the tap, 16.9 steps in all, the count read -4 against 0.07 (corrected -0.10), which misses. On build 48af515 the reference adds 0.37 mV at the decision. With -26 mV, 13.5 steps in all, the count reads 0 (corrected 0.09), and with -33 mV, 17.1 steps in all, it reads -6 (corrected -0.12), so about 13 steps of total offset still settle within the 32 cycles and 17 do not (signoff sim at slow, schematic, 277 and 273 CPU-s by ngspice). A 17-step total now needs a random offset near 9 sigma, where 3 sigma gives about 6 steps with the followers.
+     - Matched PMOS followers (4u/4u, each in its own well, biased by 8 MOhm rhigh from avdd) now sit between the comparator's input filters and its pair, so the followers supply the pair's gate charge. The tap is fed from vcm through 6 MOhm with no capacitor of its own beyond its route's 30 fF, so the 1 nA that the electrode bias may draw from vcm moves the reference too. Without the route's load two zero runs of a CI run stopped at comparator edges (doc/failures.md). A shorter tap settles sooner and lets more of the followers' kick reach vcm, so its length sets the start-up against the vcm ripple row. The followers add 1.6 mV to the offset sigma (3.8 mV with the pair), two MOS and two rhigh, and the whole tap change saves 0.19 uA of avdd.
+     - The reference's offset from vcm 2 ns before a falling edge (ref_offset_mv of the excursion bench, CI run of build e5145b6, schematic): 0.15, 0.36 and -0.13 mV at tt, slow and fast, against 12.87 mV at tt on build 39d328a. The vcm ripple reads 0.31, 0.20 and 0.47 mV (row 0.5 mV) and the CE excursion 5.95, 5.24 and 7.11 mV (9.78, 7.04 and 13.54 on build 0e7002a). The S3 case on transistors (benches/settle_offset.sp, 9 nA in quadrature on the 10 nA range at slow, a threshold shift on the reference-side input device): on build 39d328a, with -26 mV and the 7.06 mV of the tap, 16.9 steps in all, the count read -4 against 0.07 (corrected -0.10), which misses. On build 48af515 (tap of 6.25 MOhm without its route) the reference adds 0.37 mV at the decision. With -26 mV, 13.5 steps in all, the count reads 0 (corrected 0.09), and with -33 mV, 17.1 steps in all, it reads -6 (corrected -0.12), so about 13 steps of total offset still settle within the 32 cycles and 17 do not (signoff sim at slow, schematic, 277 and 273 CPU-s by ngspice). A 17-step total now needs a random offset near 9 sigma, where 3 sigma gives about 6 steps with the followers.
    * - X6
      - Convergence was shown on the 100 nA deck only. The 10 nA decks kept the default chgtol of 1e-14 C against a 39 fC charge packet, and the quadrature deck had moved 0.24 count with the truncation tolerance.
      - serious
