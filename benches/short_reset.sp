@@ -16,15 +16,13 @@ Jinloq zero-input count after an overload and a 200 ns reset pulse, 10 nA range
 venvelope envelope 0 pwl(0 1 {tpulse - 510n} 1 {tpulse - 505n} 0)
 boverload 0 ce i={overload_na*1n} * v(envelope) * (2*v(phi)/{dvdd} - 1)
 .csparam tpulse={tpulse} overload_na={overload_na}
-.save v(xchannel.ca) v(xchannel.cb) v(xchannel.out)
 
 .include count_control.inc
 .control
 let before_pulse = tpulse - 220n
 let after_pulse = tpulse - 10n
-let plates_v = v(xchannel.ca) - v(xchannel.cb)
-meas tran overload_v find plates_v at=$&before_pulse
-meas tran left_v find plates_v at=$&after_pulse
+meas tran overload_v find plates at=$&before_pulse
+meas tran left_v find plates at=$&after_pulse
 echo "overload_na = $&overload_na"
 echo "overload_v = $&overload_v"
 echo "left_after_pulse_v = $&left_v"

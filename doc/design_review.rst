@@ -226,7 +226,7 @@ Every finding of this review is taken here.
      - The integrator reset could end before C_int was discharged. reset_int fell at the first rising clock edge after rst_n rose, so a 200 ns rst_n pulse 10 ns before an edge closed the reset switch for about 210 ns, and after an overload the rest of the charge outlasted the settle.
      - serious
      - rst_n is released through two flip-flops, so reset_int stays asserted through two rising clock edges after rst_n rises, at least one whole clock period (3.9 us). The benches raise rst_n one period earlier than before, so the loop is still freed at edge 6 and every window keeps its timing.
-     - The Icarus loop model discharges C_int with a 100 ns time constant whenever reset_int is asserted or rst_n is low, and clips the integrator at 1 V. After 400 cycles of 50 nA in phase on the 10 nA range, a 200 ns rst_n pulse ending 10 ns before an edge, 36 cycles before a rising phi edge, gives a count of -2 against 0, with reset_int held 3915 ns. On the logic of build a18cb09 it reads 34 and reset_int falls 10 ns after rst_n. On transistors (benches/short_reset.sp, 45 nA in phase with phi until 300 ns before the pulse, then no input, signoff sim, schematic, 377 to 422 CPU-s by ngspice each): the overload leaves 0.92 V on C_int at tt and 0.74 V at slow, and the pulse leaves 13 mV and 40 mV (20 charge steps at slow), because the reset switch's time constant is about 47 ns at tt. With this build's logic (39d328a) the raw count is 0 at tt and at slow (corrected -0.29 and 0.05). With the logic of build a18cb09 it is 0 at tt and 34 at slow (20.9% FS), where the window opens with 70 mV still on C_int.
+     - The Icarus loop model discharges C_int with a 100 ns time constant whenever reset_int is asserted or rst_n is low, and clips the integrator at 1 V. After 400 cycles of 50 nA in phase on the 10 nA range, a 200 ns rst_n pulse ending 10 ns before an edge, 35 cycles before a rising phi edge, gives a count of -2 against 0, with reset_int held 3915 ns. On the logic of build a18cb09 it reads 34 and reset_int falls 10 ns after rst_n. On transistors (benches/short_reset.sp, 45 nA in phase with phi until 300 ns before the pulse, then no input, signoff sim, schematic, 377 to 422 CPU-s by ngspice each): the overload leaves 0.92 V on C_int at tt and 0.74 V at slow, and the pulse leaves 13 mV and 40 mV (20 charge steps at slow), because the reset switch's time constant is about 47 ns at tt. With this build's logic (39d328a) the raw count is 0 at tt and at slow (corrected -0.29 and 0.05). With the logic of build a18cb09 it is 0 at tt and 34 at slow (20.9% FS), where the window opens with 70 mV still on C_int.
    * - X5
      - At every decision the comparator's filtered reference sat 10.7 mV above vcm, because the input pair's gate charge kicked the 4 MOhm tap while the OTA drove the other input. With a 3 sigma random offset the total reached 16 to 18 charge steps on the 10 nA range.
      - serious

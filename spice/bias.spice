@@ -52,7 +52,7 @@ xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ unit, to the dump follower
 * electrode bias (1 nA gives 2 mV) and settle fast. The comparator has its own tap below.
 xrtop avdd vcm vss rhigh w=0.5u l=134.7u b=9 $ 4 MOhm, 0.38 uA at 3.3 V
 xrbot vcm vss vss rhigh w=0.5u l=134.7u b=9 $ 4 MOhm
-xcvcm vcm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 0.5 mV in about 60 us at slow with the vcmf and tap branches
+xcvcm vcm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 0.5 mV in 72 us at slow with the vcmf and tap branches
 
 * OTA REFERENCE FILTER
 xrflt vcm vcmf vss rhigh w=0.5u l=100.9u b=9 $ 3 MOhm, 1.5 us, keeps the OTA's gate kicks off vcm

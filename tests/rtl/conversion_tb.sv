@@ -161,10 +161,9 @@ module conversion_tb;
     // The range moves from 100 nA to 10 nA at a given cycle after the release, with 5 nA at 135 degrees on
     // the 10 nA range (ideal near -57.6). The window must open at least the settle after the step.
     task automatic range_step(input int release_cycle, input int step_cycle, input string when);
-        int released, stepped, result;
+        int stepped, result;
         start(0.05, 135.0, 0.0, 3'd0, 1'b0, release_cycle);
         @(posedge clk);
-        #1 released = cycle;
         repeat (step_cycle) @(posedge clk);
         #1000 range_select = 1'b1;
         stepped = cycle;
@@ -235,7 +234,7 @@ module conversion_tb;
 
         // SHORT RESET AFTER AN OVERLOAD
         // 50 nA in phase on the 10 nA range drives the integrator to its swing. Then a 200 ns rst_n pulse ends
-        // 10 ns before a rising edge, 34 cycles before a rising phi edge, and the input stops.
+        // 10 ns before a rising edge, 35 cycles before a rising phi edge, and the input stops.
         start(0.5, 0.0, 0.0, 3'd0, 1'b1, 5);
         repeat (400) @(posedge clk);
         check(charge > SWING - 1.0, $sformatf("overload fills C_int (%f)", charge));
