@@ -42,6 +42,13 @@ BENCHES = (
     ("bias and references", "startup"),
 )
 
+# OPERATING FIGURES
+# Figures with no row that a design review holds at every crossing, as (bench, figure, meaning, least).
+OPERATING = (
+    ("ranges", "pout_vsd_v", "least voltage across xmpout (V)", 0.25),
+    ("ranges", "nout_vds_v", "least voltage across xmnout (V)", 0.25),
+)
+
 ROW = re.compile(r"^row (\w+), ([^:]+):")
 CLOSING = re.compile(r"^Not a sign-off\.")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
@@ -164,7 +171,18 @@ def collect(case, bench, block, rows, runs=WORK / "runs"):
                                "value": parsed["figures"].get(row["figure"], "no value"),
                                "verdict": printed["verdict"] if printed else "no row line",
                                "line": printed["line"] if printed else "no row line"})
+    result["operating"] = [{"figure": figure, "meaning": meaning, "least": least,
+                            "value": parsed["figures"].get(figure, "no value")}
+                           for name, figure, meaning, least in OPERATING if name == bench]
     return result
+
+
+def below_least(figure):
+    """True when an operating figure is missing or its least value is under its bound."""
+    try:
+        return float(figure["value"].split("..")[0]) < figure["least"]
+    except ValueError:
+        return True
 
 
 # RECORD
@@ -225,6 +243,23 @@ def record_text(results, conditions, rows, cases=CASES):
         for row in result["rows"] or [{"figure": "none", "value": "no value", "line": "no row"}]:
             lines.append(f"| {result['case']} | {result['block']} | {result['bench']} | {row['figure']} | "
                          f"{cell(row['value'])} | {cell(row['line'])} | {cell(result['end'])} | {wall} |")
+    operating = [(result, figure) for result in sorted(results, key=lambda r: order.index(r["case"]))
+                 for figure in result.get("operating", [])]
+    if operating:
+        lines += [
+            "",
+            "## Operating figures",
+            "",
+            "Figures with no row that the design review holds at every crossing.",
+            "",
+            "| Corner | Bench | Figure | Meaning | Value | Least |",
+            "|---|---|---|---|---|---|",
+        ]
+        for result, figure in operating:
+            low, _, high = figure["value"].partition("..")
+            value = low if high in ("", low) else figure["value"]
+            lines.append(f"| {result['case']} | {result['bench']} | {figure['figure']} | {figure['meaning']} | "
+                         f"{cell(value)} | {figure['least']} |")
     lines += ["", "## Findings", ""]
     for result in results:
         if not result["made"]:
@@ -232,8 +267,14 @@ def record_text(results, conditions, rows, cases=CASES):
     for result, row in missed:
         lines.append(f"- Row {row['name']} at {result['case']} was {row['verdict']} "
                      f"({row['figure']} {row['value']}).")
-    if not missed and all(result["made"] for result in results):
-        lines.append("- Every row was met at every crossing.")
+    low = [(result, figure) for result, figure in operating if result["made"] and below_least(figure)]
+    for result, figure in low:
+        if figure["value"] == "no value":
+            lines.append(f"- {figure['figure']} at {result['case']} gave no value.")
+        else:
+            lines.append(f"- {figure['figure']} at {result['case']} is {figure['value']}, under {figure['least']}.")
+    if not missed and not low and all(result["made"] for result in results):
+        lines.append("- Every row was met and every operating figure held at every crossing.")
     lines += [
         "",
         "## Not run",

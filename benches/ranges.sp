@@ -38,6 +38,7 @@ rrng rng_drive rng 1k
 
 .control
 save i(vx) i(vbias) i(vss) v(vcm) v(dump_bias) v(avdd_bias)
+save v(xss.spout) v(xss.pc) v(xss.nc) v(xss.snout)
 tran 50n 280u
 meas tran isrc_100 avg i(vx) from=90u to=100u
 meas tran isnk_100 avg i(vx) from=130u to=140u
@@ -51,6 +52,11 @@ meas tran vcm_end avg v(vcm) from=210u to=220u
 meas tran ibias avg i(vbias) from=210u to=220u
 meas tran iss avg i(vss) from=210u to=220u
 meas tran vdd_end avg v(avdd_bias) from=210u to=220u
+* output devices, least voltage across each once settled, every phase
+let pout_v = v(xss.spout) - v(xss.pc)
+let nout_v = v(xss.nc) - v(xss.snout)
+meas tran pout_vsd_v min pout_v from=90u to=280u
+meas tran nout_vds_v min nout_v from=90u to=280u
 let full_100 = (isrc_100 - isnk_100) / 2
 let full_10 = (isrc_10 - isnk_10) / 2
 let ratio = full_100 / full_10
@@ -83,6 +89,8 @@ echo "dump_err_mv = $&dump_err_mv"
 echo "compliance_pct = $&compliance_pct"
 echo "ibias_ua = $&ibias_ua"
 echo "iss_ua = $&iss_ua"
+echo "pout_vsd_v = $&pout_vsd_v"
+echo "nout_vds_v = $&nout_vds_v"
 .endc
 
 .end

@@ -3,7 +3,10 @@
 * SOURCE REFERENCE
 xrpref avdd spref vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
 xmpref pg pg spref avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm R = 1.8
-xrpcas pg isrc vss rhigh w=0.5u l=185.4u b=9 $ 5.5 MOhm, lifts the branch gates so the output device keeps 0.3 V
+* The branch gates sit one diode drop below the reference gate, so xmpout keeps 0.31 V at fast and
+* 0.46 V at slow. An rhigh lift gave 0.18 to 0.47 V, because its value moves by a third over the
+* corners while the gate voltages it spans do not.
+xmpcas isrc isrc pg pg sg13_hv_pmos w=5u l=5u ng=1 $ lift diode, own well, 0.59 to 0.78 V
 
 * SOURCE OUTPUT
 xrpout avdd spout vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
@@ -12,9 +15,9 @@ xmpout pc pg spout avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ as the reference
 * source branches
 * Long devices in strong inversion (gm/ID 7), because the range ratio rests on the split
 * and a 0.6% branch sigma needs 24 um2. The nine coarse branches are one device of nine fingers.
-* Branches of twice the width and length halve the split sigma, but their gates then take about
-* 20 us instead of 9 us to recover from a 0.3 V step on x, and the ranges bench's compliance
-* figure rose from 0.005% to 0.0185%.
+* Branches of twice the width and length halve the split sigma, but with the earlier rhigh lift
+* their gates then took about 20 us instead of 9 us to recover from a 0.3 V step on x, and the
+* ranges bench's compliance figure rose from 0.005% to 0.0185%.
 xmpbf pf isrc pc avdd sg13_hv_pmos w=0.5u l=48u ng=1 $ fine branch
 xmpbc pcs isrc pc avdd sg13_hv_pmos w=4.5u l=48u ng=9 $ nine coarse branches, one finger each
 
@@ -32,7 +35,10 @@ xmpxd x gpd x avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ half the x switch
 * SINK REFERENCE
 xrnref snref vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
 xmnref ng ng snref vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, gm R = 1.8, four times the gate area for a 0.6% pair
-xrncas isnk ng vss rhigh w=0.5u l=151.6u b=9 $ 4.5 MOhm, lifts the branch gates so the output device keeps 0.3 V
+* As at the source, xmnout keeps 0.28 V at fast and 0.44 V at slow. The lift is a pmos in its own well,
+* because an nmos diode here sits 0.9 V above its body, and even at 40u/2u it took 0.12 V of the
+* branches' headroom at slow.
+xmncas ng ng isnk isnk sg13_hv_pmos w=20u l=2u ng=2 $ lift diode, own well, weak inversion, 0.46 to 0.67 V
 
 * SINK OUTPUT
 xrnout snout vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
@@ -85,12 +91,14 @@ xmgpdn gpd uphb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * BRANCH GATE DECOUPLING
 * The steering edges couple into the branch gates through the stacks; these keep the kick off.
-xmpdec avdd isrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, near 0.2 pF
-xmndec vss isnk vss vss sg13_hv_nmos w=10u l=10u ng=1 $ gate capacitor, near 0.2 pF
+xmpdec avdd isrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.43 to 0.45 pF
+xmndec vss isnk vss vss sg13_hv_nmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.40 to 0.43 pF
 
 * WIRE LOADS
 cwire_isrc isrc vss 20f
 cwire_isnk isnk vss 20f
+cwire_pg pg vss 10f $ route and the source lift's well
+cwire_ng ng vss 10f
 cwire_dump dump vss 30f
 cwire_spref spref vss 5f
 cwire_spout spout vss 5f

@@ -141,3 +141,51 @@ def test_record_lists_every_run_and_its_verdict(tmp_path):
     assert "Row startup at fast_hot_low was not measured (settle_us no value)." in text
     assert "| fast_mos_worst_passives | ff | 3.3 | 1.2 | 27 | wcs | wcs | wcs |" in text
     assert "range_ratio_mismatch" in text
+
+
+# OPERATING FIGURES
+def test_operating_figures_of_a_ranges_run(tmp_path):
+    result = stored(tmp_path, FAST_HOT_LOW, "ranges", "crossings_ranges.txt")
+    assert result["made"]
+    assert [(figure["figure"], figure["value"]) for figure in result["operating"]] == \
+        [("pout_vsd_v", "0.3076"), ("nout_vds_v", "0.2778")]
+    text = crossings.record_text([result], "Build abc1234, schematic, 2 runs side by side.", crossings.read_rows())
+    assert "| fast_hot_low | ranges | pout_vsd_v | least voltage across xmpout (V) | 0.3076 | 0.25 |" in text
+    assert "| fast_hot_low | ranges | nout_vds_v | least voltage across xmnout (V) | 0.2778 | 0.25 |" in text
+    assert "- Every row was met and every operating figure held at every crossing." in text
+
+
+@pytest.mark.parametrize("pout, nout, low", [
+    ("0.2076", "0.2778", "pout_vsd_v"),
+    ("0.3076", "0.2478", "nout_vds_v"),
+    ("0.3076", "0.2478..0.31", "nout_vds_v"),
+])
+def test_operating_figure_under_its_least_is_a_finding(tmp_path, pout, nout, low):
+    (tmp_path / "fast_hot_low_ranges.txt").write_text(
+        sample("crossings_ranges.txt").replace("pout_vsd_v=0.3076", f"pout_vsd_v={pout}")
+        .replace("nout_vds_v=0.2778", f"nout_vds_v={nout}"))
+    result = crossings.collect(FAST_HOT_LOW, "ranges", "block", crossings.read_rows(), tmp_path)
+    text = crossings.record_text([result], "Build abc1234, schematic, 2 runs side by side.", crossings.read_rows())
+    findings = text.split("## Findings")[1].split("## Not run")[0]
+    assert f"- {low} at fast_hot_low is " in findings
+    assert findings.count(" under 0.25.") == 1
+    assert "every operating figure held" not in text
+
+
+def test_missing_operating_figure_is_a_finding(tmp_path):
+    (tmp_path / "fast_hot_low_ranges.txt").write_text(
+        sample("crossings_ranges.txt").replace("nout_vds_v=0.2778, ", ""))
+    result = crossings.collect(FAST_HOT_LOW, "ranges", "block", crossings.read_rows(), tmp_path)
+    assert result["operating"][1]["value"] == "no value"
+    text = crossings.record_text([result], "Build abc1234, schematic, 2 runs side by side.", crossings.read_rows())
+    assert "- nout_vds_v at fast_hot_low gave no value." in text
+
+
+def test_operating_value_printed_twice_shows_once(tmp_path):
+    (tmp_path / "fast_hot_low_ranges.txt").write_text(
+        sample("crossings_ranges.txt").replace("pout_vsd_v=0.3076", "pout_vsd_v=0.3076..0.3076")
+        .replace("nout_vds_v=0.2778", "nout_vds_v=0.2778..0.2791"))
+    result = crossings.collect(FAST_HOT_LOW, "ranges", "block", crossings.read_rows(), tmp_path)
+    text = crossings.record_text([result], "Build abc1234, schematic, 2 runs side by side.", crossings.read_rows())
+    assert "| least voltage across xmpout (V) | 0.3076 | 0.25 |" in text
+    assert "| least voltage across xmnout (V) | 0.2778..0.2791 | 0.25 |" in text
