@@ -17,8 +17,8 @@ vx x 0 pwl(0 {vdd/2} 220u {vdd/2} 220.005u {vdd/2+0.3} 250u {vdd/2+0.3} 250.005u
 vdump dump 0 {vdd/2}
 idump dump_bias 0 pwl(0 100n 110u 100n 110.1u -100n)
 
-xbias avdd_bias 0 iref vcm vcmf vcmref dump_bias iota isrc isnk bias
-xss avdd_ss dvdd 0 x dump isrc isnk up dn rng source_sink
+xbias avdd_bias 0 iref vcm vcmf vcmref dump_bias iota isrc isnk gsrc gsnk bias
+xss avdd_ss dvdd 0 x dump isrc isnk gsrc gsnk up dn rng source_sink
 
 * LOGIC
 * phases: source 100 nA, sink 100 nA, source 10 nA, sink 10 nA, then source and

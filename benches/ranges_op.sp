@@ -16,8 +16,8 @@ viota iota 0 {vdd-1.5}
 vdump dump 0 {vdd/2}
 vx x 0 {vdd/2+0.3}
 
-xbias avdd_bias 0 iref vcm vcmf vcmref dump iota isrc isnk bias
-xss avdd_ss dvdd 0 x dump isrc isnk up dn rng source_sink
+xbias avdd_bias 0 iref vcm vcmf vcmref dump iota isrc isnk gsrc gsnk bias
+xss avdd_ss dvdd 0 x dump isrc isnk gsrc gsnk up dn rng source_sink
 
 * LOGIC
 * Both polarities steer all ten branches into x on the 100 nA range.
@@ -30,7 +30,7 @@ vrng rng 0 0
 op
 let pout_vsd_v = v(xss.spout) - v(xss.pc)
 let pout_vdsat_v = @n.xss.xmpout.nsg13_hv_pmos[vdss]
-let plift_v = v(xss.pg) - v(isrc)
+let plift_v = v(isrc) - v(gsrc)
 let pbranch_margin_v = v(xss.pc) - v(xss.pcs) - @n.xss.xmpbc.nsg13_hv_pmos[vdss]
 let pdec_pf = @n.xss.xmpdec.nsg13_hv_pmos[cgg] * 1e12
 echo "pout_vsd_v = $&pout_vsd_v"
@@ -44,7 +44,7 @@ alter vx dc = $&x_sink
 op
 let nout_vds_v = v(xss.nc) - v(xss.snout)
 let nout_vdsat_v = @n.xss.xmnout.nsg13_hv_nmos[vdss]
-let nlift_v = v(isnk) - v(xss.ng)
+let nlift_v = v(gsnk) - v(isnk)
 let nbranch_margin_v = v(xss.ncs) - v(xss.nc) - @n.xss.xmnbc.nsg13_hv_nmos[vdss]
 let ndec_pf = @n.xss.xmndec.nsg13_hv_nmos[cgg] * 1e12
 echo "nout_vds_v = $&nout_vds_v"

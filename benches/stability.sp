@@ -19,7 +19,7 @@ vrange ranges 0 0
 * 100 NA ELECTRODE AT X
 iiref_a avdd iref_a 100n
 ciref_a iref_a 0 1p
-xbias_a avdd 0 iref_a vcm_a vcmf_a vcmref_a dump_a iota_a isrc_a isnk_a bias
+xbias_a avdd 0 iref_a vcm_a vcmf_a vcmref_a dump_a iota_a isrc_a isnk_a gsrc_a gsnk_a bias
 vota_a avdd_a 0 {vdd}
 xint_a avdd_a 0 x_a drv_a ca_a cb_a vcmf_a iota_a integrator
 xsw_a avdd dvdd 0 x_a out_a ca_a cb_a phi1_a phi2_a rst_a switches
@@ -32,7 +32,7 @@ xcmp_a avdd dvdd 0 out_a vcmref_a clk_a below_a comparator
 rclk_a clks clk_a 1k
 rbelow_a below_a 0 1g
 * Source and sink both steered to x, so their difference flows through the operating-point resistor.
-xss_a avdd dvdd 0 x_a dump_a isrc_a isnk_a steer_a steer_a range_a source_sink
+xss_a avdd dvdd 0 x_a dump_a isrc_a isnk_a gsrc_a gsnk_a steer_a steer_a range_a source_sink
 rsteer_a steers steer_a 1k
 rrange_a ranges range_a 1k
 xrop_a out_a x_a 0 rhigh w=0.5u l=34u b=9                ; 1 MOhm, operating point only
@@ -46,7 +46,7 @@ ewe_a we_a 0 vcm_a 0 1
 * 10 NA ELECTRODE AT X
 iiref_b avdd iref_b 100n
 ciref_b iref_b 0 1p
-xbias_b avdd 0 iref_b vcm_b vcmf_b vcmref_b dump_b iota_b isrc_b isnk_b bias
+xbias_b avdd 0 iref_b vcm_b vcmf_b vcmref_b dump_b iota_b isrc_b isnk_b gsrc_b gsnk_b bias
 vota_b avdd_b 0 {vdd}
 xint_b avdd_b 0 x_b drv_b ca_b cb_b vcmf_b iota_b integrator
 xsw_b avdd dvdd 0 x_b out_b ca_b cb_b phi1_b phi2_b rst_b switches
@@ -59,7 +59,7 @@ xcmp_b avdd dvdd 0 out_b vcmref_b clk_b below_b comparator
 rclk_b clks clk_b 1k
 rbelow_b below_b 0 1g
 * Source and sink both steered to x, so their difference flows through the operating-point resistor.
-xss_b avdd dvdd 0 x_b dump_b isrc_b isnk_b steer_b steer_b range_b source_sink
+xss_b avdd dvdd 0 x_b dump_b isrc_b isnk_b gsrc_b gsnk_b steer_b steer_b range_b source_sink
 rsteer_b steers steer_b 1k
 rrange_b ranges range_b 1k
 xrop_b out_b x_b 0 rhigh w=0.5u l=34u b=9
@@ -71,7 +71,7 @@ ewe_b we_b 0 vcm_b 0 1
 * NOTHING AT X
 iiref_c avdd iref_c 100n
 ciref_c iref_c 0 1p
-xbias_c avdd 0 iref_c vcm_c vcmf_c vcmref_c dump_c iota_c isrc_c isnk_c bias
+xbias_c avdd 0 iref_c vcm_c vcmf_c vcmref_c dump_c iota_c isrc_c isnk_c gsrc_c gsnk_c bias
 vota_c avdd_c 0 {vdd}
 xint_c avdd_c 0 x_c drv_c ca_c cb_c vcmf_c iota_c integrator
 xsw_c avdd dvdd 0 x_c out_c ca_c cb_c phi1_c phi2_c rst_c switches
@@ -84,7 +84,7 @@ xcmp_c avdd dvdd 0 out_c vcmref_c clk_c below_c comparator
 rclk_c clks clk_c 1k
 rbelow_c below_c 0 1g
 * Source and sink both steered to x, so their difference flows through the operating-point resistor.
-xss_c avdd dvdd 0 x_c dump_c isrc_c isnk_c steer_c steer_c range_c source_sink
+xss_c avdd dvdd 0 x_c dump_c isrc_c isnk_c gsrc_c gsnk_c steer_c steer_c range_c source_sink
 rsteer_c steers steer_c 1k
 rrange_c ranges range_c 1k
 xrop_c out_c x_c 0 rhigh w=0.5u l=34u b=9
@@ -94,7 +94,7 @@ xrop_c out_c x_c 0 rhigh w=0.5u l=34u b=9
 * held at AC ground through 1 F, and vgm_out reads the short-circuit current.
 iiref_g avdd iref_g 100n
 ciref_g iref_g 0 1p
-xbias_g avdd 0 iref_g vcm_g vcmf_g vcmref_g dump_g iota_g avdd 0 bias ; spare references to the rails
+xbias_g avdd 0 iref_g vcm_g vcmf_g vcmref_g dump_g iota_g avdd 0 avdd 0 bias ; spare references to the rails
 vota_g avdd_g 0 {vdd}
 xint_g avdd_g 0 x_g out_g 0 0 vcmf_g iota_g integrator
 lfb_g out_g x_g 1meg

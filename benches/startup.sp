@@ -20,11 +20,13 @@ cwire_vcmref vcmref 0 30f
 rclk dvdd clk 1k
 vx x 0 pwl(0 0 10u {vdd/2})
 
-xbias avdd 0 iref vcm vcmf vcmref dump iota isrc_bias isnk_bias bias
-xss avdd dvdd 0 x dump isrc isnk up dn rng source_sink
+xbias avdd 0 iref vcm vcmf vcmref dump iota isrc_bias isnk_bias gsrc_bias gsnk_bias bias
+xss avdd dvdd 0 x dump isrc isnk gsrc gsnk up dn rng source_sink
 viota iota_load iota 0
 visrc isrc isrc_bias 0
 visnk isnk_bias isnk 0
+vgsrc gsrc gsrc_bias 0
+vgsnk gsnk_bias gsnk 0
 
 * LOGIC
 * source on x, sink on the dump, 100 nA range
@@ -38,7 +40,7 @@ rrng 0 rng 1k
 .option chgtol=1e-16
 
 .control
-save i(viota) i(visrc) i(visnk) v(vcm) v(vcmf) v(vcmref) v(avdd)
+save i(viota) i(visrc) i(visnk) i(vgsrc) i(vgsnk) v(vcm) v(vcmf) v(vcmref) v(avdd)
 tran 100n 300u
 let last = length(time) - 1
 
@@ -49,6 +51,10 @@ let isnk_error = abs(i(visnk) / i(visnk)[last] - 1)
 meas tran iota_settle when iota_error=0.01 cross=last
 meas tran isrc_settle when isrc_error=0.01 cross=last
 meas tran isnk_settle when isnk_error=0.01 cross=last
+let gsrc_error = abs(i(vgsrc) / i(vgsrc)[last] - 1)
+let gsnk_error = abs(i(vgsnk) / i(vgsnk)[last] - 1)
+meas tran gsrc_settle when gsrc_error=0.01 cross=last
+meas tran gsnk_settle when gsnk_error=0.01 cross=last
 
 * REFERENCES WITHIN 0.5 MV
 let vcm_error = abs(v(vcm) - v(vcm)[last])
@@ -61,24 +67,32 @@ meas tran vcmref_settle when vcmref_error=0.5m cross=last
 let settle_iota_us = iota_settle * 1e6
 let settle_isrc_us = isrc_settle * 1e6
 let settle_isnk_us = isnk_settle * 1e6
+let settle_gsrc_us = gsrc_settle * 1e6
+let settle_gsnk_us = gsnk_settle * 1e6
 let settle_vcm_us = vcm_settle * 1e6
 let settle_vcmf_us = vcmf_settle * 1e6
 let settle_vcmref_us = vcmref_settle * 1e6
 let settle_us = max(vecmax(settle_iota_us), vecmax(settle_isrc_us))
 let settle_us = max(settle_us, max(vecmax(settle_isnk_us), vecmax(settle_vcm_us)))
 let settle_us = max(settle_us, max(vecmax(settle_vcmf_us), vecmax(settle_vcmref_us)))
+let settle_us = max(settle_us, max(vecmax(settle_gsrc_us), vecmax(settle_gsnk_us)))
 let first_settle_us = min(vecmin(settle_iota_us), vecmin(settle_isrc_us))
 let first_settle_us = min(first_settle_us, min(vecmin(settle_isnk_us), vecmin(settle_vcm_us)))
 let first_settle_us = min(first_settle_us, min(vecmin(settle_vcmf_us), vecmin(settle_vcmref_us)))
+let first_settle_us = min(first_settle_us, min(vecmin(settle_gsrc_us), vecmin(settle_gsnk_us)))
 let iota_ua = i(viota)[last] * 1e6
 let isrc_na = i(visrc)[last] * 1e9
 let isnk_na = i(visnk)[last] * 1e9
+let gsrc_na = i(vgsrc)[last] * 1e9
+let gsnk_na = i(vgsnk)[last] * 1e9
 let vcm_mv = (v(vcm)[last] - v(avdd)[last]/2) * 1e3
 let vcmf_mv = (v(vcmf)[last] - v(avdd)[last]/2) * 1e3
 let vcmref_mv = (v(vcmref)[last] - v(avdd)[last]/2) * 1e3
 echo "settle_iota_us = $&settle_iota_us"
 echo "settle_isrc_us = $&settle_isrc_us"
 echo "settle_isnk_us = $&settle_isnk_us"
+echo "settle_gsrc_us = $&settle_gsrc_us"
+echo "settle_gsnk_us = $&settle_gsnk_us"
 echo "settle_vcm_us = $&settle_vcm_us"
 echo "settle_vcmf_us = $&settle_vcmf_us"
 echo "settle_vcmref_us = $&settle_vcmref_us"
@@ -92,6 +106,8 @@ end
 echo "iota_ua = $&iota_ua"
 echo "isrc_na = $&isrc_na"
 echo "isnk_na = $&isnk_na"
+echo "gsrc_na = $&gsrc_na"
+echo "gsnk_na = $&gsnk_na"
 echo "vcm_mv = $&vcm_mv"
 echo "vcmf_mv = $&vcmf_mv"
 echo "vcmref_mv = $&vcmref_mv"

@@ -7,9 +7,11 @@ startup_op: operating point of the bias block from several starting points
 iref avdd iref 100n
 visrc isrc 0 {vdd-1}
 visnk isnk 0 1
+vgsrc gsrc 0 {vdd-1.2}
+vgsnk gsnk 0 1.2
 viota iota 0 {vdd-1.5}
 vdump dump 0 {vdd/2}
-xbias avdd 0 iref vcm vcmf vcmref dump iota isrc isnk bias
+xbias avdd 0 iref vcm vcmf vcmref dump iota isrc isnk gsrc gsnk bias
 .ends
 
 * COPIES

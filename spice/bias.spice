@@ -1,4 +1,4 @@
-.subckt bias avdd vss iref vcm vcmf vcmref dump iota isrc isnk
+.subckt bias avdd vss iref vcm vcmf vcmref dump iota isrc isnk gsrc gsnk
 
 * NMOS REFERENCE MIRROR
 * The units are long, because the source and sink full scales rest on these copies. The start-up
@@ -31,6 +31,11 @@ xmn1c isrc iref n1 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 xmn2 n2 ng vss vss sg13_hv_nmos w=2u l=11.8u ng=1 $ 0.5 uA
 xmn2c iota iref n2 vss sg13_hv_nmos w=15u l=4u ng=5 $ five unit cascode fingers
 
+* copy to the source's branch-gate column
+* That column sets an overdrive, so 10% here moves xmpout's voltage by about 40 mV. A small device
+* without a cascode keeps the load on ng and iref low.
+xmn5 gsrc ng vss vss sg13_hv_nmos w=0.5u l=12.9u ng=1 $ 100 nA, trimmed for the short-channel shift
+
 * copy to the pmos mirror
 xmn3 n3 ng vss vss sg13_hv_nmos w=2u l=60u ng=1 $ unit
 xmn3c pg iref n3 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
@@ -46,6 +51,7 @@ xmn4c fb iref n4 vss sg13_hv_nmos w=3u l=4u ng=1 $ unit cascode
 xmp0 pg pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ gm/ID 9.2, gm/gds near 12000 so no cascode
 xmp1 isnk pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ unit, to the sink reference
 xmp2 fa pg avdd avdd sg13_hv_pmos w=3.3u l=16u ng=1 $ unit, to the dump follower
+xmp3 gsnk pg avdd avdd sg13_hv_pmos w=0.7u l=4u ng=1 $ 100 nA to the sink's branch-gate column, small for start-up
 
 * COMMON-MODE DIVIDER
 * Nothing that switches hangs on vcm, so the divider only has to hold its DC against the

@@ -5,11 +5,11 @@
 + count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 
 * ANALOG BLOCKS
-xbias avdd vss iref vcm vcmf vcmref dump iota isrc isnk bias
+xbias avdd vss iref vcm vcmf vcmref dump iota isrc isnk gsrc gsnk bias
 xintegrator avdd vss ce out ca cb vcmf iota integrator
 xswitches avdd dvdd vss ce out ca cb phi1 phi2 reset_int switches
 xcomparator avdd dvdd vss out vcmref clk below comparator
-xsource_sink avdd dvdd vss ce dump isrc isnk up dn rng source_sink
+xsource_sink avdd dvdd vss ce dump isrc isnk gsrc gsnk up dn rng source_sink
 
 * ESTIMATED WIRE LOADS
 cwire_ce ce vss 40f

@@ -1,16 +1,20 @@
-.subckt source_sink avdd dvdd vss x dump isrc isnk up dn rng
+.subckt source_sink avdd dvdd vss x dump isrc isnk gsrc gsnk up dn rng
 
 * SOURCE REFERENCE
 xrpref avdd spref vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
-xmpref pg pg spref avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm R = 1.8
-* The branch gates sit one diode drop below the reference gate, so xmpout keeps 0.31 V at fast and
-* 0.46 V at slow. An rhigh lift gave 0.18 to 0.47 V, because its value moves by a third over the
-* corners while the gate voltages it spans do not.
-xmpcas isrc isrc pg pg sg13_hv_pmos w=5u l=5u ng=1 $ lift diode, own well, 0.59 to 0.78 V
+xmpref isrc isrc spref avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm R = 1.8
+
+* SOURCE BRANCH GATES
+* A column of its own sets the branch gates one strong-inversion diode below avdd, less the same 150 mV
+* as the output's degeneration. The diode's overdrive and the branches' follow the corners together,
+* so xmpout keeps 0.33 to 0.37 V at every corner. Lifts below the reference gate, an rhigh drop and a
+* diode, left 0.18 V at fast or stopped whole-channel runs (doc/failures.md).
+xrpgate avdd spgate vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
+xmpgate gsrc gsrc spgate avdd sg13_hv_pmos w=0.5u l=40u ng=1 $ overdrive near 0.5 V, 0.3 V more than the branches'
 
 * SOURCE OUTPUT
 xrpout avdd spout vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
-xmpout pc pg spout avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ as the reference
+xmpout pc isrc spout avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ as the reference
 
 * source branches
 * Long devices in strong inversion (gm/ID 7), because the range ratio rests on the split
@@ -18,8 +22,8 @@ xmpout pc pg spout avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ as the reference
 * Branches of twice the width and length halve the split sigma, but with the earlier rhigh lift
 * their gates then took about 20 us instead of 9 us to recover from a 0.3 V step on x, and the
 * ranges bench's compliance figure rose from 0.005% to 0.0185%.
-xmpbf pf isrc pc avdd sg13_hv_pmos w=0.5u l=48u ng=1 $ fine branch
-xmpbc pcs isrc pc avdd sg13_hv_pmos w=4.5u l=48u ng=9 $ nine coarse branches, one finger each
+xmpbf pf gsrc pc avdd sg13_hv_pmos w=0.5u l=48u ng=1 $ fine branch
+xmpbc pcs gsrc pc avdd sg13_hv_pmos w=4.5u l=48u ng=9 $ nine coarse branches, one finger each
 
 * range switches, static within a conversion
 * On the 100 nA range the coarse branches join the fine one, so one pair steers all ten.
@@ -34,20 +38,21 @@ xmpxd x gpd x avdd sg13_hv_pmos w=0.3u l=0.45u ng=1 $ half the x switch
 
 * SINK REFERENCE
 xrnref snref vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
-xmnref ng ng snref vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, gm R = 1.8, four times the gate area for a 0.6% pair
-* As at the source, xmnout keeps 0.28 V at fast and 0.44 V at slow. The lift is a pmos in its own well,
-* because an nmos diode here sits 0.9 V above its body, and even at 40u/2u it took 0.12 V of the
-* branches' headroom at slow.
-xmncas ng ng isnk isnk sg13_hv_pmos w=20u l=2u ng=2 $ lift diode, own well, weak inversion, 0.46 to 0.67 V
+xmnref isnk isnk snref vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, gm R = 1.8, four times the gate area for a 0.6% pair
+
+* SINK BRANCH GATES
+* As at the source, xmnout keeps 0.29 to 0.32 V at every corner.
+xrngate sngate vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
+xmngate gsnk gsnk sngate vss sg13_hv_nmos w=0.5u l=72u ng=1 $ overdrive 0.3 V more than the branches'
 
 * SINK OUTPUT
 xrnout snout vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
-xmnout nc ng snout vss sg13_hv_nmos w=2.2u l=16u ng=1 $ as the reference
+xmnout nc isnk snout vss sg13_hv_nmos w=2.2u l=16u ng=1 $ as the reference
 
 * sink branches
 * As the source branches, gm/ID 9, for a 1% branch sigma.
-xmnbf nf isnk nc vss sg13_hv_nmos w=0.5u l=80u ng=1 $ fine branch
-xmnbc ncs isnk nc vss sg13_hv_nmos w=4.5u l=80u ng=9 $ nine coarse branches, one finger each
+xmnbf nf gsnk nc vss sg13_hv_nmos w=0.5u l=80u ng=1 $ fine branch
+xmnbc ncs gsnk nc vss sg13_hv_nmos w=4.5u l=80u ng=9 $ nine coarse branches, one finger each
 
 * range switches, static within a conversion
 xmncr nf rnghb ncs vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ coarse to the steered node, 100 nA range
@@ -91,14 +96,16 @@ xmgpdn gpd uphb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * BRANCH GATE DECOUPLING
 * The steering edges couple into the branch gates through the stacks; these keep the kick off.
-xmpdec avdd isrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.43 to 0.45 pF
-xmndec vss isnk vss vss sg13_hv_nmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.40 to 0.43 pF
+xmpdec avdd gsrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.43 to 0.45 pF
+xmndec vss gsnk vss vss sg13_hv_nmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.40 to 0.43 pF
 
 * WIRE LOADS
 cwire_isrc isrc vss 20f
 cwire_isnk isnk vss 20f
-cwire_pg pg vss 10f $ route and the source lift's well
-cwire_ng ng vss 10f
+cwire_gsrc gsrc vss 20f
+cwire_gsnk gsnk vss 20f
+cwire_spgate spgate vss 5f
+cwire_sngate sngate vss 5f
 cwire_dump dump vss 30f
 cwire_spref spref vss 5f
 cwire_spout spout vss 5f
