@@ -104,8 +104,8 @@ was eased for any of them.
 Budgets of the plan
 -------------------
 
-- The avdd current is 5.83 uA at tt with iref included (CI run of build e5145b6, schematic), under the plan's 6.5 uA and the 12 uA row. It was 5.78 uA on build 0e7002a. The comparator's input followers draw 0.23 uA and the tap fed from vcm saves 0.19 uA (hand runs of the real deck at tt).
-- The bias block draws 1.11, 0.81 and 1.56 uA at tt, slow and fast (ranges bench, CI run of build e5145b6, schematic), over its 1.5 uA at fast. It drew 1.29, 0.93 and 1.87 uA before the comparator's tap was fed from vcm. The two rhigh dividers (vcm and the follower's replica) draw most of it at 3.6 V with rhigh at bcs. Larger dividers would slow the references, whose start-up is within 0.3 us of its 80 us aim at ss, 3.6 V and 0 C, so the budget stays missed and listed (bias_budget).
+- The avdd current is 6.04 uA at tt with iref included (CI run of build 2a878a9, schematic), under the plan's 6.5 uA and the 12 uA row. The branch-gate columns of Y1 add 0.2 uA to the 5.83 uA of build e5145b6, and it was 5.78 uA on build 0e7002a. The comparator's input followers draw 0.23 uA and the tap fed from vcm saves 0.19 uA (hand runs of the real deck at tt).
+- The bias block draws 1.21, 0.92 and 1.66 uA at tt, slow and fast (ranges bench, CI run of build 2a878a9, schematic), over its 1.5 uA at fast. The copy that feeds the sink's branch-gate column (Y1) adds 0.1 uA. It drew 1.11, 0.81 and 1.56 uA on build e5145b6, and 1.29, 0.93 and 1.87 uA before the comparator's tap was fed from vcm. The two rhigh dividers (vcm and the follower's replica) draw most of it at 3.6 V with rhigh at bcs. Larger dividers would slow the references, whose start-up is within 0.3 us of its 80 us aim at ss, 3.6 V and 0 C, so the budget stays missed and listed (bias_budget).
 - The dump's offset is in R4.
 
 Review of the first whole channel
@@ -414,3 +414,29 @@ The cuts, measured on the same slice:
   37.86 us. None of these is taken.
 - reltol 3e-4 with trtol 7 and no guard moved the corrected count at slow by 0.63 count (58.777 against 58.15) and stopped the
   runs at tt and fast 12 to 14 ns after a falling clock edge, in the comparator's regeneration.
+
+Review of the faster channel
+============================
+
+A fourth review held build c34c658, on which source_sink steers each polarity with one switch pair. It
+found no serious fault, and the two minor ones below are taken here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Y1
+     - The source and sink output devices (xmpout, xmnout) kept only 0.18 V across them at fast, near their saturation voltages of 0.157 and 0.173 V, against 0.33 and 0.31 V at tt and 0.47 and 0.44 V at slow. Their branch gates sat below the reference gate by an rhigh drop, which moves by a third over the corners while the gate voltages it spans do not.
+     - minor
+     - Each polarity's branch gates come from a column of their own, a long diode in strong inversion (PMOS 0.5u/40u, NMOS 0.5u/72u) below its rail with the same 1.5 MOhm rppd as the output's degeneration, fed by a new 100 nA copy in the bias block (xmn5, xmp3). The column's overdrive sits 0.49 V (source) and 0.42 V (sink) above the branches' at tt, less the branches' higher threshold from the body effect, and follows the corners with theirs. The reference diodes now take the bias block's currents directly. A first repair with PMOS lift diodes in the reference stack kept 0.28 to 0.46 V but stopped whole-channel runs (doc/failures.md). The columns cost 0.2 uA of avdd. The ranges bench prints the least voltage across each output device over its phases, and benches/ranges_op.sp gives the operating point by hand on the schematic.
+     - benches/ranges_op.sp on the circuits of build 2a878a9 at tt, slow and fast, schematic: xmpout keeps 0.350, 0.329 and 0.385 V and xmnout 0.334, 0.333 and 0.338 V, against saturation voltages of 0.13 to 0.17 V, and against 0.326, 0.471 and 0.180 V and 0.308, 0.435 and 0.183 V on build 4cba33d. Above the coarse branches' saturation voltage at slow and 2.7 V, with x 0.3 V towards their rail, the branches keep 0.354 V (source) and 0.345 V (sink), against 0.209 and 0.243 V. The ranges bench in the CI run of build 2a878a9 gives 0.349, 0.328 and 0.385 V (source) and 0.333, 0.333 and 0.337 V (sink) as the least over its phases, and make crossings on the same build 0.328 to 0.382 V and 0.329 to 0.336 V at the five crossings (doc/crossings.md). Over the 20 ranges samples at tt (CI run) the least voltages are 0.324 and 0.306 V, and the full-scale sigma is 1.06% and 1.35% on the 100 nA range and 1.28% and 1.59% on the 10 nA range. At fast (signoff sim ranges --corner fast by hand, same circuits) they are 0.361 and 0.312 V, and 1.02%, 1.34%, 1.27% and 1.55%. The new devices change every later draw. With the old draws kept (the rhigh left in place between vss and vss, the columns placed last and fed by ideal 100 nA, a hand run at tt) the samples give 1.09%, 1.14%, 1.40% and 1.24%, against 1.09%, 1.14%, 1.40% and 1.25% on build 4cba33d, so the columns leave the spread as it was. In the CI run of build 2a878a9 every transistor row is met and all 29 conversion runs reach their end (doc/failures.md has the runs that stopped with the first repair).
+   * - Y2
+     - The branch-gate decoupling devices (xmpdec, xmndec, 10u by 10u) are inverted at every corner and hold about 0.5 pF each, not the 0.2 pF that their comments stated.
+     - minor
+     - The comments give the gate capacitance at the operating point. The size stays.
+     - ranges_op on the circuits of build 2a878a9 at tt, slow and fast, schematic: xmpdec 0.438, 0.424 and 0.452 pF, xmndec 0.417, 0.404 and 0.430 pF. The ranges bench's compliance figure (the full scale's drift 20 to 30 us after x steps 0.3 V towards the rail) is 0.00006%, 0.00003% and 0.0002% at tt, slow and fast, against 0.0045%, 0.0064% and 0.0039% on build 4cba33d, because the branch gates now sit on a diode and recover sooner.

@@ -7,10 +7,10 @@ xmpref isrc isrc spref avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm R = 1.8
 * SOURCE BRANCH GATES
 * A column of its own sets the branch gates one strong-inversion diode below avdd, less the same 150 mV
 * as the output's degeneration. The diode's overdrive and the branches' follow the corners together,
-* so xmpout keeps 0.33 to 0.37 V at every corner. Lifts below the reference gate, an rhigh drop and a
+* so xmpout keeps 0.33 to 0.39 V at every corner and crossing. Lifts below the reference gate, an rhigh drop and a
 * diode, left 0.18 V at fast or stopped whole-channel runs (doc/failures.md).
 xrpgate avdd spgate vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
-xmpgate gsrc gsrc spgate avdd sg13_hv_pmos w=0.5u l=40u ng=1 $ overdrive near 0.5 V, 0.3 V more than the branches'
+xmpgate gsrc gsrc spgate avdd sg13_hv_pmos w=0.5u l=40u ng=1 $ overdrive 0.71 V at tt, 0.49 V above the branches'
 
 * SOURCE OUTPUT
 xrpout avdd spout vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
@@ -41,9 +41,9 @@ xrnref snref vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
 xmnref isnk isnk snref vss sg13_hv_nmos w=2.2u l=16u ng=1 $ gm/ID 12, gm R = 1.8, four times the gate area for a 0.6% pair
 
 * SINK BRANCH GATES
-* As at the source, xmnout keeps 0.29 to 0.32 V at every corner.
+* As at the source, xmnout keeps 0.33 to 0.34 V at every corner and crossing.
 xrngate sngate vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
-xmngate gsnk gsnk sngate vss sg13_hv_nmos w=0.5u l=72u ng=1 $ overdrive 0.3 V more than the branches'
+xmngate gsnk gsnk sngate vss sg13_hv_nmos w=0.5u l=72u ng=1 $ overdrive 0.64 V at tt, 0.42 V above the branches'
 
 * SINK OUTPUT
 xrnout snout vss vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference

@@ -17,7 +17,7 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/bias.spice | iref mirrors for the OTA and the source and sink references, vcm divider, filtered vcm, dump follower |
+| bias | spice/bias.spice | iref mirrors for the OTA, the source and sink references and their branch-gate columns, vcm divider, filtered vcm, dump follower |
 | integrator | spice/integrator.spice | PMOS-input folded-cascode OTA, C_int of 20 pF, C_X of 2 pF |
 | switches | spice/switches.spice | H-bridge with dummies, reset switch, up-shifting drivers that set the dead time |
 | comparator | spice/comparator.spice | clock up-shifter, StrongARM, SR latch, output down-shifter |
@@ -42,40 +42,41 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole CI run (`.ci/run`) of build e5145b6 on a clean clone with an empty HOME. It took 1452 s on 8 cores (11453 CPU-s by /usr/bin/time -v) and ended SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
+Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole CI run (`.ci/run`) of build 2a878a9 on a clean clone with an empty HOME. It took 1288 s on 8 cores (10180 CPU-s by /usr/bin/time -v) and ended SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| real_error, 50 nA in phase, 100 nA range (%FS) | 4 | 1.01 (count 56, corrected 57.32, ideal 57.65) | 1.01 (count 56, corrected 57.35) | 1.44 (count 60, corrected 58.93) |
+| real_error, 50 nA in phase, 100 nA range (%FS) | 4 | 1.01 (count 56, corrected 57.30, ideal 57.65) | 1.01 (count 56, corrected 57.35) | 0.22 (count 58, corrected 57.57) |
 | conversion_typical (%FS) | 4 | 1.01 | | |
-| quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.98 (count -56, corrected -57.54, ideal -57.59) | 1.48 (count -60, corrected -57.43) | 0.25 (count -58, corrected -57.53) |
-| zero_offset, raw count (%FS) | 2 | 0 (count 0, corrected -0.36) | 1.23 (count 2, corrected 0.13) | 0 (count 0, corrected -0.37) |
-| zero_sigma, 20 samples at tt (%FS) | 1.5 | 0.103 (corrected offsets -0.19 to 0.23) | | |
+| quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.98 (count -56, corrected -57.52, ideal -57.59) | 1.48 (count -60, corrected -57.43) | 0.25 (count -58, corrected -57.44) |
+| zero_offset, raw count (%FS) | 2 | 0 (count 0, corrected -0.37) | 1.23 (count 2, corrected 0.11) | 0 (count 0, corrected -0.37) |
+| zero_sigma, 20 samples at tt (%FS) | 1.5 | 0.093 (corrected offsets -0.16 to 0.37) | | |
 | range_ratio | 9.7 to 10.3 | 10.000 | 10.000 | 10.000 |
-| range_ratio_mismatch, 20 samples at tt | 9.7 to 10.3 | 9.937 to 10.058 | | |
-| ce_excursion, 100 nA, phi edges on the current peaks (mV) | 20 | 5.95 | 5.24 | 7.11 |
+| range_ratio_mismatch, 20 samples at tt | 9.7 to 10.3 | 9.819 to 10.089 | | |
+| ce_excursion, 100 nA, phi edges on the current peaks (mV) | 20 | 5.96 | 5.24 | 7.13 |
 | vcm_ripple, 1 nA drawn from vcm (mV) | 0.5 | 0.306 | 0.204 | 0.469 |
 | vcm_dc (mV) | -20 to 20 | -2.20 | -2.92 | -1.49 |
-| phase_margin, lowest of three electrode cases (deg) | 55 | 80.8 | 80.3 | 80.6 |
-| startup, 1 pF on iref, bias currents within 1% and references within 0.5 mV (us) | 100 | 56.8 | 76.6 | 48.4 |
-| supply_current, iref included (uA) | 12 | 5.83 | | |
+| phase_margin, lowest of three electrode cases (deg) | 55 | 80.8 | 80.3 | 80.5 |
+| startup, 1 pF on iref, bias currents within 1% and references within 0.5 mV (us) | 100 | 56.9 | 76.6 | 47.9 |
+| supply_current, iref included (uA) | 12 | 6.04 | | |
 | dead_time_min and dead_time_max, both rails at both ends (ns) | 10 to 30 | 16.1 to 19.6 | 20.6 to 25.8 | 12.4 to 14.7 |
 | comparator_delay, both rails at both ends (ns) | 300 | 8.9 to 12.1 | 9.2 to 13.5 | 9.1 to 11.8 |
 
 The stretch row for the zero count (0.5 %FS) is missed at slow, where the raw count is 2. The count moves in steps of 2 (1.23 %FS), so only a raw count of 0 meets it.
 
 Other figures:
-- The 29 conversion runs of the CI run above (real, quadrature, zero and the 20 zero samples) took 10162 CPU-s by ngspice's analysis time, and a whole real run 326, 350 and 351 CPU-s at slow, tt and fast, with eight runs side by side. On this machine the zero deck at tt and 70 C of build c34c658 took 400.6 CPU-s beside 426.9 for this build, with both and other runs side by side, so about 7% comes from the circuits and the rest from the machine. doc/design_review.rst (X1) gives where a clock cycle's time goes.
-- Against the full scales of the ranges bench at each corner, the corrected real counts sit -0.37, -0.35 and +1.17 counts from N (2/pi) A cos(theta) / I_FS at tt, slow and fast, and the quadrature counts 0.09, 0.21 and 0.16 counts. The fast real count is past the 0.8 counts that the review allows (W2), which fits the decision-pattern error listed as pending (iref_step).
+- The 29 conversion runs of the CI run above (real, quadrature, zero and the 20 zero samples) took 9090 CPU-s by ngspice's analysis time, and a whole real run 290, 308 and 313 CPU-s at slow, tt and fast, with eight runs side by side. doc/design_review.rst (X1) gives where a clock cycle's time goes.
+- Against the full scales of the ranges bench at each corner, the corrected real counts sit -0.37, -0.35 and -0.02 counts from N (2/pi) A cos(theta) / I_FS at tt, slow and fast, and the quadrature counts 0.09, 0.21 and 0.09 counts, within the 0.8 counts that the review allows (W2). On build e5145b6 the fast real count sat 1.17 counts above.
 - The quadrature deck at tt and the zero deck at tt and 70 C give the same corrected counts within 0.01 with chgtol 1e-16 and reltol 3e-5 as with CI's settings (-57.502 and -0.348, hand runs of signoff sim on build c0cf4ec). The real deck's corrected counts moved by under 0.001 between trtol 3 and 7.
-- The dump sits up to 34.6, 32.5 and 39.3 mV from vcm at tt, slow and fast (excursion bench), within the plan's 50 mV. The bias block draws 1.11, 0.81 and 1.56 uA (ranges bench), over the plan's 1.5 uA at fast.
+- The dump sits up to 34.6, 32.5 and 39.5 mV from vcm at tt, slow and fast (excursion bench), within the plan's 50 mV. The bias block draws 1.21, 0.92 and 1.66 uA (ranges bench), over the plan's 1.5 uA at fast.
 - The comparator's reference sits 0.15, 0.36 and -0.13 mV from vcm at the decision at tt, slow and fast (excursion bench), against 12.87 mV at tt before its input followers.
-- The source and sink full scales are 99.94 and 99.93 nA at tt (ranges bench). Over the 20 ranges samples at tt their sigma is 1.09% and 1.14% on the 100 nA range and 1.39% and 1.25% on the 10 nA range, against the 1% aim.
+- The source and sink full scales are 99.95 and 99.99 nA at tt (ranges bench). Over the 20 ranges samples at tt their sigma is 1.06% and 1.35% on the 100 nA range and 1.28% and 1.59% on the 10 nA range, against the 1% aim, and 1.02%, 1.34%, 1.27% and 1.55% at fast (hand run of the same samples). The branch-gate columns of this build changed the draws. With the old draws kept the spread is that of build e5145b6 (doc/design_review.rst, Y1).
+- The source and sink output devices keep at least 0.349, 0.328 and 0.385 V (xmpout) and 0.333, 0.333 and 0.337 V (xmnout) over the ranges bench's phases at tt, slow and fast, 0.328 V or more at the five crossings (doc/crossings.md), and 0.306 V or more over the 20 samples at tt and at fast. Their branch gates come from columns of their own, and with the earlier rhigh lift xmpout kept 0.18 V at fast.
 - The zero deck at tt with the reset release stepped through one phi period in 16 steps reads raw counts of 0 or plus or minus 2 and corrected counts of -0.343 to 0.279 (doc/release_sweep.md, build a18cb09, before the steering change of X1). The zero bench runs at the worst of these phases.
 - With a comparator offset of 13.5 charge steps in all and 9 nA in quadrature on the 10 nA range, the channel reads 0 at slow against an ideal of 0.07, and with 17.1 steps it reads -6 (benches/settle_offset.sp, hand runs of signoff sim of build 48af515 at slow, schematic).
 - The zero deck with the range stepped from 100 nA to 10 nA one cycle before its window reads -2 (corrected -0.34) at tt, and after an overload that leaves 0.74 V on C_int a 200 ns reset pulse gives a count of 0 at tt and slow (hand decks range_step and short_reset, signoff sim of build 39d328a, schematic).
 - With IREF and the readout's full scale at 105 nA the real deck at tt reads 55.83 corrected, 1.25 counts below the 100 nA run, where the 5% step explains 2.75 (hand decks electrode_real and iref_step, signoff sim of build 0e7002a at tt, schematic, 260 CPU-s each by /usr/bin/time). The loop's charge accounting holds to 0.08 count. The rest is the electrode's charge, which ce's 1.3 mV or -3.3 mV offset during each packet moves by about one count with the decision pattern (benches/electrode_charge.py). This is listed as pending and was not run again on these circuits.
-- Each block's bench meets its row at five crossings of process, supply, temperature and passives, with start-up at most 79.7 us (doc/crossings.md, build 7b1e824).
+- Each block's bench meets its row at five crossings of process, supply, temperature and passives, with start-up at most 79.7 us (doc/crossings.md, build 2a878a9).
 - make robustness on these circuits made all 111 of its planned whole-channel runs, 64 cycles into the window, and every one reached its end, in 17512 CPU-s by ngspice with up to eight runs side by side (doc/robustness.md). They ran in three calls on builds e5145b6, 59b35af and eb527d5, whose circuits, logic and conversion decks are the same. They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with its mismatch samples at each corner.
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
@@ -104,7 +105,7 @@ make test
 |---|---|
 | spice/ | one subcircuit a block, and the channel |
 | rtl/ | conversion control, phase generator, d_cosim wrapper |
-| benches/ | ngspice decks, the count readout (count.py), the step guard of the whole-channel decks at clock and phi edges (edge_guard.va), the robustness sweep (robustness.py, `make robustness`), the reset release sweep (release_sweep.py, `make release-sweep`), the settle deck with a large comparator offset (settle_offset.sp, run by hand), the IREF step decks that write the electrode's charge (electrode_real.sp and iref_step.sp, run by hand, read by electrode_charge.py), the range step and the short reset after an overload (range_step.sp and short_reset.sp, run by hand), the bias block's operating point from five starting states (startup_op.sp, run by hand) and the crossings record (crossings.py, `make crossings`) |
+| benches/ | ngspice decks, the count readout (count.py), the step guard of the whole-channel decks at clock and phi edges (edge_guard.va), the robustness sweep (robustness.py, `make robustness`), the reset release sweep (release_sweep.py, `make release-sweep`), the settle deck with a large comparator offset (settle_offset.sp, run by hand), the IREF step decks that write the electrode's charge (electrode_real.sp and iref_step.sp, run by hand, read by electrode_charge.py), the range step and the short reset after an overload (range_step.sp and short_reset.sp, run by hand), the bias block's operating point from five starting states (startup_op.sp, run by hand), the operating point of source and sink with their output devices, branch headroom and decoupling (ranges_op.sp, run by hand) and the crossings record (crossings.py, `make crossings`) |
 | sizing/ | gm/ID tables of the sg13_hv devices (generated by sizing/gmid.py) and a sizing script a block |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest tests and the Icarus test of the conversion control |
