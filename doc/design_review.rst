@@ -434,7 +434,7 @@ found no serious fault, and the two minor ones below are taken here.
      - The source and sink output devices (xmpout, xmnout) kept only 0.18 V across them at fast, near their saturation voltages of 0.157 and 0.173 V, against 0.33 and 0.31 V at tt and 0.47 and 0.44 V at slow. Their branch gates sat below the reference gate by an rhigh drop, which moves by a third over the corners while the gate voltages it spans do not.
      - minor
      - Each polarity's branch gates come from a column of their own, a long diode in strong inversion (PMOS 0.5u/40u, NMOS 0.5u/72u) below its rail with the same 1.5 MOhm rppd as the output's degeneration, fed by a new 100 nA copy in the bias block (xmn5, xmp3). The column's overdrive sits 0.49 V (source) and 0.42 V (sink) above the branches' at tt, less the branches' higher threshold from the body effect, and follows the corners with theirs. The reference diodes now take the bias block's currents directly. A first repair with PMOS lift diodes in the reference stack kept 0.28 to 0.46 V but stopped whole-channel runs (doc/failures.md). The columns cost 0.2 uA of avdd. The ranges bench prints the least voltage across each output device over its phases, and benches/ranges_op.sp gives the operating point by hand on the schematic.
-     - benches/ranges_op.sp on the circuits of build 2a878a9 at tt, slow and fast, schematic: xmpout keeps 0.350, 0.329 and 0.385 V and xmnout 0.334, 0.333 and 0.338 V, against saturation voltages of 0.13 to 0.17 V, and against 0.326, 0.471 and 0.180 V and 0.308, 0.435 and 0.183 V on build 4cba33d. Above the coarse branches' saturation voltage at slow and 2.7 V, with x 0.3 V towards their rail, the branches keep 0.354 V (source) and 0.345 V (sink), against 0.209 and 0.243 V. The ranges bench in the CI run of build 2a878a9 gives 0.349, 0.328 and 0.385 V (source) and 0.333, 0.333 and 0.337 V (sink) as the least over its phases, and make crossings on the same build 0.328 to 0.382 V and 0.329 to 0.336 V at the five crossings (doc/crossings.md). Over the 20 ranges samples at tt (CI run) the least voltages are 0.324 and 0.306 V, and the full-scale sigma is 1.06% and 1.35% on the 100 nA range and 1.28% and 1.59% on the 10 nA range. At fast (signoff sim ranges --corner fast by hand, same circuits) they are 0.361 and 0.312 V, and 1.02%, 1.34%, 1.27% and 1.55%. The new devices change every later draw. With the old draws kept (the rhigh left in place between vss and vss, the columns placed last and fed by ideal 100 nA, a hand run at tt) the samples give 1.09%, 1.14%, 1.40% and 1.24%, against 1.09%, 1.14%, 1.40% and 1.25% on build 4cba33d, so the columns leave the spread as it was. In the CI run of build 2a878a9 every transistor row is met and all 29 conversion runs reach their end (doc/failures.md has the runs that stopped with the first repair).
+     - benches/ranges_op.sp on the circuits of build 2a878a9 at tt, slow and fast, schematic: xmpout keeps 0.350, 0.329 and 0.385 V and xmnout 0.334, 0.333 and 0.338 V, against saturation voltages of 0.13 to 0.17 V, and against 0.326, 0.471 and 0.180 V and 0.308, 0.435 and 0.183 V on build 4cba33d. Above the coarse branches' saturation voltage at slow and 2.7 V, with x 0.3 V towards their rail, the branches keep 0.354 V (source) and 0.345 V (sink), against 0.209 and 0.243 V. The ranges bench in the CI run of build 2a878a9 gives 0.349, 0.328 and 0.385 V (source) and 0.333, 0.333 and 0.337 V (sink) as the least over its phases, and make crossings on the same build 0.328 to 0.382 V and 0.329 to 0.336 V at the five crossings (doc/crossings.md). Over the 20 ranges samples at tt (CI run) the least voltages are 0.324 and 0.306 V, and the full-scale sigma is 1.06% and 1.35% on the 100 nA range and 1.28% and 1.59% on the 10 nA range. At fast (signoff sim ranges --corner fast by hand, same circuits) they are 0.361 and 0.312 V, and 1.02%, 1.34%, 1.27% and 1.55%. The new devices change every later draw. With the old draws kept (the rhigh left in place between vss and vss, the columns placed last and fed by ideal 100 nA, a hand run at tt) the samples give 1.09%, 1.14%, 1.40% and 1.24%, against 1.09%, 1.14%, 1.40% and 1.25% on build 4cba33d, so the columns leave the spread as it was. In the CI run of build 2a878a9 every transistor row is met and all 29 conversion runs reach their end, and make robustness on the same build ran all 111 of its runs to their end (doc/robustness.md). doc/failures.md has the runs that stopped with the first repair.
    * - Y2
      - The branch-gate decoupling devices (xmpdec, xmndec, 10u by 10u) are inverted at every corner and hold about 0.5 pF each, not the 0.2 pF that their comments stated.
      - minor

@@ -35,7 +35,7 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Compliance figure rose with larger branches.** Branches of 1u/96u and 1u/160u halved the split sigma, but the ranges bench's compliance figure rose from 0.0045% to 0.0185% at tt while the DC current moved by under 0.0006%. The branch gates, kicked by 0.3 mV through the branches' overlap capacitance, took about 20 us instead of 9 us to recover, and the bench averages 20 to 30 us after the step. Four times the decoupling, 2 pF across the lift resistor and 5 pF on the main gates each left it above 0.0145%, so the branches stay 0.5u/48u and 0.5u/80u.
 
 - **Output devices near the edge of saturation at fast.** The branch gates sat below the reference gate by the drop of an rhigh resistor (5.5 MOhm at the source, 4.5 MOhm at the sink). rhigh moves by a third over the corners, while the gate voltages it must span do not, so the drop was 0.41 V at fast and 0.80 V at slow at the source. xmpout and xmnout kept 0.180 and 0.183 V at fast against saturation voltages of 0.157 and 0.173 V (benches/ranges_op.sp on build 4cba33d, schematic). Each polarity's branch gates now come from a column of their own, a long diode in strong inversion below its rail with the same 1.5 MOhm as the output's degeneration, fed by a new 100 nA copy of the bias block. The diode's overdrive and the branches' follow the corners together, and the output devices keep 0.33 to 0.39 V at tt, slow and fast.
-- **Lift diodes in the reference stack stopped whole-channel runs.** The first repair kept the lift in the reference column and made it a PMOS diode in its own well (5u/5u at the source, 20u/2u at the sink, a PMOS because an NMOS diode there sits 0.9 V above its body). Its drop followed the MOS corners, and the output devices kept 0.28 to 0.46 V, but zero runs stopped with a time step too small. Without wire loads on the reference gates the zero deck at tt and 70 C stopped at 402.621 us with ngspice naming iref, and its sample 1 at 867.801 us (signoff sim, uncommitted). With 10 fF on both gates (build 86e7d8e) the CI run stopped the zero deck at fast at 771.811 us and two of the 20 zero samples at tt, all naming iref. Every stop fell in a quiet stretch 0.4 to 0.7 us before a clock edge, with the steps grown to 200 ns. After the stop at 402.621 us the devices' operating points read NaN (ngspice's show all), and iref is the deck's first node after the supplies. With 1.001 pF in place of the bench's 1 pF on iref, 30.1 fF on the dump, a 0.999 us output step or chgtol 1e-16 (twice the points) that run reached its end, so no single cause was isolated. The likely one is a Newton step on a lift diode that a cascode drives with current, which PSP does not limit. The old rhigh lifts and the reference diodes, which sit on their rppd to a rail, had run more than 130 whole-channel runs without a stop. The separate columns above put every diode on a rail again.
+- **Lift diodes in the reference stack stopped whole-channel runs.** The first repair kept the lift in the reference column and made it a PMOS diode in its own well (5u/5u at the source, 20u/2u at the sink, a PMOS because an NMOS diode there sits 0.9 V above its body). Its drop followed the MOS corners, and the output devices kept 0.28 to 0.46 V, but zero runs stopped with a time step too small. Without wire loads on the reference gates the zero deck at tt and 70 C stopped at 402.621 us with ngspice naming iref, and its sample 1 at 867.801 us (signoff sim, uncommitted). With 10 fF on both gates (build 86e7d8e) the CI run stopped the zero deck at fast at 771.811 us and two of the 20 zero samples at tt, one of them sample 6 at 805.057 us, and ngspice named iref in both stops that signoff printed. Every stop fell in a quiet stretch 0.4 to 0.7 us before a clock edge, with the steps grown to 200 ns. After the stop at 402.621 us the devices' operating points read NaN (ngspice's show all), and iref is the deck's first node after the supplies. With 1.001 pF in place of the bench's 1 pF on iref, 30.1 fF on the dump, a 0.999 us output step or chgtol 1e-16 (twice the points) that run reached its end, so no single cause was isolated. The likely one is a Newton step on a lift diode that a cascode drives with current, which PSP does not limit. The old rhigh lifts and the reference diodes, which sit on their rppd to a rail, had run more than 130 whole-channel runs without a stop. The separate columns above put every diode on a rail again.
 - **Decoupling gates held more than their comments said.** xmpdec and xmndec (10u by 10u) were commented as 0.2 pF, but both are inverted at every corner and hold 0.40 to 0.45 pF (ranges_op). The comments now give that. The size stays, and the ranges bench's compliance figure fell from 0.0045% to 0.00006% at tt with the branch-gate columns.
 
 ## Switches
