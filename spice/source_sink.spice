@@ -96,7 +96,7 @@ xmgpdn gpd uphb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * BRANCH GATE DECOUPLING
 * The steering edges couple into the branch gates through the stacks; these keep the kick off.
-xmpdec avdd gsrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.43 to 0.45 pF
+xmpdec avdd gsrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.42 to 0.45 pF
 xmndec vss gsnk vss vss sg13_hv_nmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.40 to 0.43 pF
 
 * WIRE LOADS
