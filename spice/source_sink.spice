@@ -5,10 +5,10 @@ xrpref avdd spref vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, 150 mV at 100 nA
 xmpref isrc isrc spref avdd sg13_hv_pmos w=3.3u l=8u ng=1 $ gm/ID 12, gm R = 1.8
 
 * SOURCE BRANCH GATES
-* A column of its own sets the branch gates one strong-inversion diode below avdd, less the same 150 mV
-* as the output's degeneration. The diode's overdrive and the branches' follow the corners together,
-* so xmpout keeps 0.33 to 0.39 V at every corner and crossing. Lifts below the reference gate, an rhigh drop and a
-* diode, left 0.18 V at fast or stopped whole-channel runs (doc/failures.md).
+* A column of its own sets the branch gates one strong-inversion diode below avdd, less the same
+* 150 mV as the output's degeneration. The diode's overdrive and the branches' follow the corners
+* together, so xmpout keeps 0.33 to 0.39 V at every corner and crossing. Lifts below the reference
+* gate, an rhigh drop and a diode, left 0.18 V at fast or stopped whole-channel runs (doc/failures.md).
 xrpgate avdd spgate vss rppd w=0.5u l=145.3u b=19 $ 1.5 MOhm, as the reference
 xmpgate gsrc gsrc spgate avdd sg13_hv_pmos w=0.5u l=40u ng=1 $ overdrive 0.71 V at tt, 0.49 V above the branches'
 
