@@ -1,6 +1,6 @@
 BUILD := build
 
-.PHONY: all rtl osdi tables test signoff robustness crossings release-sweep clean
+.PHONY: all rtl osdi layout tables test signoff robustness crossings release-sweep clean
 
 all: rtl osdi
 
@@ -17,6 +17,15 @@ osdi: $(BUILD)/osdi/edge_guard.osdi
 $(BUILD)/osdi/edge_guard.osdi: benches/edge_guard.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+# LAYOUT
+# One script a block. Each draws the kit's PCells through KLayout, one at a time, and wires them with gdstk.
+CORE := integrator switches source_sink
+layout: $(CORE:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py layout/pcell.py
+	mkdir -p $(@D)
+	python3 layout/$*.py $@
 
 # SIZING TABLES
 tables:
