@@ -1,6 +1,7 @@
 BUILD := build
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl osdi layout tables test signoff robustness crossings release-sweep clean
+.PHONY: all rtl osdi layout extract pictures tables test signoff robustness crossings release-sweep clean
 
 all: rtl osdi
 
@@ -21,11 +22,28 @@ $(BUILD)/osdi/edge_guard.osdi: benches/edge_guard.va
 # LAYOUT
 # One script a block. Each draws the kit's PCells through KLayout, one at a time, and wires them with gdstk.
 CORE := integrator switches source_sink
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: $(CORE:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/kit.py layout/pcell.py
 	mkdir -p $(@D)
 	python3 layout/$*.py $@
+
+# EXTRACTION
+# Magic's flat netlist of each drawn block, written by signoff, with its fingers merged for simulation.
+extract: $(CORE:%=$(BUILD)/extracted/merged/%.spice)
+
+$(BUILD)/extracted/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice layout/merge.py
+	signoff extract signoff/$*.toml $*
+	mkdir -p $(@D)
+	python3 layout/merge.py $(BUILD)/extracted/$*.spice $@
+
+# LAYOUT PICTURES
+pictures: $(CORE:%=$(BUILD)/gds/%.gds)
+	for cell in $(CORE); do \
+		KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py \
+			-rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 # SIZING TABLES
 tables:
@@ -44,8 +62,8 @@ $(VENV)/installed: requirements.txt
 test: rtl osdi $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: rtl osdi
-	signoff run signoff/jinloq.toml
+signoff: rtl osdi extract
+	for config in $(CORE) jinloq; do signoff run signoff/$$config.toml || exit 1; done
 
 # RECORDS OUTSIDE CI
 robustness: rtl osdi

@@ -1,5 +1,8 @@
 * COUNT READOUT
 * Charge on C_int is read from its plates just before the window's first and last edges.
+* C_int at the run's corner comes from a replica of one of its four units, because the drawn core's
+* extracted netlist renames the integrator's capacitors.
+xcint_unit cint_unit 0 cap_cmim w=57.75u l=57.75u
 .csparam tstart={tstart} tend={tend} tstop={tstop} window={window} full_scale_na={full_scale_na}
 .csparam amp_mv={amp_mv} lead_deg={lead_deg} rs={rs} rm={rm} cm={cm} iref_na={iref_na}
 .save v(dvdd) v(done) v(xchannel.ca) v(xchannel.cb) i(vavdd)
@@ -24,7 +27,7 @@ meas tran charge_start_v find plates at=$&before_start
 meas tran charge_end_v find plates at=$&before_end
 meas tran avdd_avg avg i(vavdd) from=$&tstart to=$&tend
 * C_int at the run's corner, so the residue is read with the capacitance that holds it
-let c_int_f = @c.xchannel.xintegrator.xcint.c1[capacitance]
+let c_int_f = 4*@c.xcint_unit.c1[capacitance]
 let avdd_ua = -avdd_avg*1e6
 echo "done = $&done_state"
 echo "count = $&count"
