@@ -54,9 +54,4 @@ xsr ca gr cb vss sg13_hv_nmos w=2u l=0.45u ng=1  ; shorts the 20 pF in about 100
 xdra ca enbr ca vss sg13_hv_nmos w=1u l=0.45u ng=1
 xdrb cb enbr cb vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* WIRE LOADS
-cwire_g1 g1 vss 5f
-cwire_g2 g2 vss 5f
-cwire_ca ca vss 10f
-cwire_cb cb vss 10f
 .ends
