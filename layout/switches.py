@@ -87,9 +87,11 @@ pc = kit.pcells(lib, specs)
 # FLOORPLAN
 WIDTH = 38.4
 AXIS = 8.0                  # bridge symmetry line between the ca and cb halves
-DRIVER_Y = 19.5
+DRIVER_Y = 18.6
 DRIVER_X = (1.5, 20.0)
-TRACK = {"enbr": 15.2, "gr": 15.7, "enb1": 16.2, "g1": 16.7, "enb2": 17.2, "g2": 17.7}
+# Metal4 buses above the bridge. A vss line keeps the ramp nodes off the enb lines, and
+# g1, the longer run, lies outermost with no neighbour but g2.
+TRACK = {"enbr": 14.2, "gr": 14.7, "enb1": 15.2, "enb2": 15.7, "vss": 16.2, "g2": 16.7, "g1": 17.2}
 
 # PHASE DRIVER
 # Both phases use this one cell: ramp resistor on the left, ramp capacitor below the
@@ -121,7 +123,7 @@ wire(driver, 3, [(16.75, RAIL), (16.75, 23.4)])
 rect(driver, METAL[4], -1.3, 12.2, 18.4, 13.6)
 kit.via_array(driver, 4, 5.2, 12.25, 17.5, 12.6)  # bottom plate to the vss rail
 
-# ramp node g: resistor end, top plate and pull-down drain
+# ramp node g
 rect(driver, METAL[6], 3.3, -1.3, 7.3, 2.0)
 rect(driver, METAL[5], 3.8, -1.0, 4.5, -0.3)
 rect(driver, VIA[5], 3.94, -0.86, 4.36, -0.44)
@@ -129,14 +131,14 @@ for level in (2, 3, 4):
     rect(driver, METAL[level], 3.8, -1.0, 4.5, -0.3)
     rect(driver, VIA[level], 4.055, -0.745, 4.245, -0.555)
 via(driver, 1, 2, 0.45, 0.42)
-wire(driver, 2, [(0.45, 0.42), (4.15, 0.42)])
-via(driver, 2, 3, 4.15, 0.42)
-wire(driver, 3, [(4.15, -0.65), (4.15, 14.2)])
-via(driver, 2, 3, 4.15, 14.2)
+wire(driver, 2, [(0.45, 0.42), (3.75, 0.42)])
+via(driver, 2, 3, 3.75, 0.42)
+wire(driver, 3, [(3.75, -0.65), (3.75, 14.2)])
+via(driver, 2, 3, 3.75, 14.2)
 via(driver, 1, 2, xpd.left, 14.2)
-wire(driver, 2, [(4.15, 14.2), (xpd.left, 14.2)])
+wire(driver, 2, [(3.75, 14.2), (xpd.left, 14.2)])
 
-# drains: p on the low track, enb on the high one
+# drain tracks
 wire(driver, 2, [(xnl.left, 14.2), (xpl.left, 14.2)])
 for x in (xnl.left, xpl.left):
     via(driver, 1, 2, x, 14.2)
@@ -144,7 +146,7 @@ wire(driver, 2, [(xni.right, 14.7), (xpi.left, 14.7)])
 for x in (xni.right, xpi.left):
     via(driver, 1, 2, x, 14.7)
 
-# gates: p on t1, enb on t2
+# gate tracks
 T1, T2 = 18.8, 19.4
 for d, track in ((xni, T1), (xpi, T1), (xpd, T2), (xpu, T2)):
     x, y = gate(driver, d, 1)
@@ -158,18 +160,18 @@ via(driver, 2, 3, 11.0, T2)
 wire(driver, 3, [(11.0, 14.7), (11.0, T2)])
 
 # enb leaves downwards beside the ramp node
-via(driver, 2, 3, 4.9, 14.7)
-wire(driver, 2, [(4.9, 14.7), (xni.right, 14.7)])
-wire(driver, 3, [(4.9, 14.7), (4.9, -2.5)])
+via(driver, 2, 3, 5.2, 14.7)
+wire(driver, 2, [(5.2, 14.7), (xni.right, 14.7)])
+wire(driver, 3, [(5.2, 14.7), (5.2, -2.5)])
 
-# pull-up node r: pull-up drain to the top end of the resistor
+# pull-up node r
 via(driver, 1, 3, xpu.right, 15.25)
 wire(driver, 3, [(xpu.right, 15.25), (xpu.right, 21.12)])
 via(driver, 3, 4, xpu.right, 21.12)
 via(driver, 1, 4, 3.17, 21.12)
 wire(driver, 4, [(3.17, 21.12), (xpu.right, 21.12)])
 
-# latch half: own p up, the other phase and the other p come in
+# latch half
 via(driver, 2, 3, 12.9, 14.2)
 wire(driver, 3, [(12.9, 14.2), (12.9, 22.4)])
 for d, end in ((xnl, 23.8), (xpl, 22.4)):
@@ -177,7 +179,7 @@ for d, end in ((xnl, 23.8), (xpl, 22.4)):
     via(driver, 1, 3, x, y)
     wire(driver, 3, [(x, y), (x, end)])
 
-# TOP CELL: DRIVERS
+# DRIVERS IN THE TOP CELL
 for x in DRIVER_X:
     top.add(gdstk.Reference(driver, (x, DRIVER_Y)))
 x1, x2 = DRIVER_X
@@ -202,15 +204,15 @@ kit.port(top, 4, 0.2, HEIGHT - 1.0, 3.0, HEIGHT - 0.2, "avdd")
 for x, name in ((x1, "1"), (x2, "2")):
     wire(top, 3, [(x + 4.15, DRIVER_Y - 0.65), (x + 4.15, TRACK["g" + name])])
     via(top, 3, 4, x + 4.15, TRACK["g" + name])
-    wire(top, 3, [(x + 4.9, DRIVER_Y - 2.5), (x + 4.9, TRACK["enb" + name])])
-    via(top, 3, 4, x + 4.9, TRACK["enb" + name])
-label(top, 3, x1 + 4.15, DRIVER_Y - 1.5, "g1")
-label(top, 3, x2 + 4.15, DRIVER_Y - 1.5, "g2")
+    wire(top, 3, [(x + 5.2, DRIVER_Y - 2.5), (x + 5.2, TRACK["enb" + name])])
+    via(top, 3, 4, x + 5.2, TRACK["enb" + name])
+label(top, 3, x1 + 4.15, DRIVER_Y - 1.0, "g1")
+label(top, 3, x2 + 4.15, DRIVER_Y - 1.0, "g2")
 
 # H-BRIDGE
-# Rows A and B switch ca, rows C and D switch cb; rows mirror about AXIS, so ca and cb
-# see the same switches, dummies and wire lengths. Columns: x/out dummies, switches,
-# ca/cb dummies.
+# Rows A and B switch ca and rows C and D switch cb. The rows mirror about AXIS, so ca
+# and cb see the same switches, dummies and wire lengths. The columns hold the x and out
+# dummies, the switches and the ca and cb dummies.
 COLUMN = (29.34, 31.17, 33.0)
 ROWS = {  # centre, gate side, outer net, inner net, switch gate, dummy gate
     "A": (AXIS + 4.5, 1, "x", "ca", "g1", "enb1"),
@@ -251,8 +253,9 @@ for (column, net), x in TRUNK.items():
     via(top, 3, 4, x, TRACK[net])
 wire(top, 4, [(x1 + 4.15, TRACK["g1"]), (TRUNK[(COLUMN[1], "g1")], TRACK["g1"])])
 wire(top, 4, [(x2 + 4.15, TRACK["g2"]), (TRUNK[(COLUMN[1], "g2")], TRACK["g2"])])
-wire(top, 4, [(x1 + 4.9, TRACK["enb1"]), (TRUNK[(COLUMN[2], "enb1")], TRACK["enb1"])])
-wire(top, 4, [(x2 + 4.9, TRACK["enb2"]), (TRUNK[(COLUMN[2], "enb2")], TRACK["enb2"])])
+wire(top, 4, [(x1 + 5.2, TRACK["enb1"]), (TRUNK[(COLUMN[2], "enb1")], TRACK["enb1"])])
+wire(top, 4, [(x2 + 5.2, TRACK["enb2"]), (TRUNK[(COLUMN[2], "enb2")], TRACK["enb2"])])
+wire(top, 4, [(0.6, TRACK["vss"]), (TRUNK[(COLUMN[2], "enb2")], TRACK["vss"])])
 
 # reset switch and its dummies stand across the axis, turned a quarter
 RESET_X = 34.6
@@ -279,7 +282,7 @@ via(top, 3, 4, 37.3, TRACK["gr"])
 via(top, 3, 4, 37.8, TRACK["enbr"])
 label(top, 3, 37.3, AXIS + 3.0, "gr")
 
-# signal straps: x and out come in at the bottom, ca and cb leave on the right
+# x and out from the bottom edge, ca and cb to the right edge
 wire(top, 2, [(X_STRAP, AXIS - 4.5), (X_STRAP, AXIS + 4.5)])
 wire(top, 3, [(OUT_STRAP, AXIS - 1.5), (OUT_STRAP, AXIS + 1.5)])
 wire(top, 2, [(X_STRAP, 0.3), (X_STRAP, AXIS - 4.5)])
@@ -352,7 +355,7 @@ via(top, 1, 2, 3.0, 9.5)
 kit.port(top, 2, 2.6, 9.36, 3.4, 9.64, "dvdd")
 
 # SUPPLIES
-# vss: bottom rail, the driver rail and a strap at the left edge; avdd comes down on Metal3
+# vss rails joined at the left edge, avdd down on Metal3
 rect(top, METAL[4], 0.2, 0.0, WIDTH, 1.6)
 rect(top, METAL[4], 0.2, 0.0, 1.0, DRIVER_Y + 13.6)
 for x in (3.0, 6.0, 10.0, 14.0, 29.5, 33.0, 36.5):
