@@ -24,7 +24,7 @@ meas tran charge_start_v find plates at=$&before_start
 meas tran charge_end_v find plates at=$&before_end
 meas tran avdd_avg avg i(vavdd) from=$&tstart to=$&tend
 * C_int at the run's corner, so the residue is read with the capacitance that holds it
-let c_int_f = @c.xchannel.xintegrator.xcint.c1[capacitance]
+let c_int_f = @c.xchannel.xintegrator.xcint1.c1[capacitance] + @c.xchannel.xintegrator.xcint2.c1[capacitance] + @c.xchannel.xintegrator.xcint3.c1[capacitance] + @c.xchannel.xintegrator.xcint4.c1[capacitance]
 let avdd_ua = -avdd_avg*1e6
 echo "done = $&done_state"
 echo "count = $&count"

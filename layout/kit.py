@@ -117,3 +117,13 @@ def tap_ring(cell, x0, y0, x1, y1, width=0.5, ptap=True):
         via_array(cell, 0, *cut)
         grow = 0.03 if ptap else 0.31
         rect(cell, PSD if ptap else NWELL, b[0] - grow, b[1] - grow, b[2] + grow, b[3] + grow)
+
+
+def tap_bar(cell, x0, y0, x1, y1, ptap=True):
+    """A straight tap of active, contacts and Metal1; p+ taps carry pSD, n taps sit in an NWell."""
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, METAL[1], x0, y0, x1, y1)
+    # Contacts keep 0.08 of active around them, over the 0.07 of Cnt.c.
+    via_array(cell, 0, x0 + 0.03, y0 + 0.03, x1 - 0.03, y1 - 0.03)
+    grow = 0.03 if ptap else 0.31
+    rect(cell, PSD if ptap else NWELL, x0 - grow, y0 - grow, x1 + grow, y1 + grow)

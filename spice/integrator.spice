@@ -28,12 +28,11 @@ xm9 gc ibias p1 avdd sg13_hv_pmos w=4.32u l=1u ng=1  ; 0.36x xmb2, same density
 xm10 out ibias p2 avdd sg13_hv_pmos w=4.32u l=1u ng=1  ; as xm9
 
 * INTEGRATING AND SUMMING CAPACITORS
-xcint ca cb cap_cmim w=115.5u l=115.5u  ; 20 pF
+* C_int is four 5 pF units in parallel, because one MIM may cover at most 5,625 um2.
+* Every unit has its top plate on ca and its Metal5 plate on cb.
+xcint1 ca cb cap_cmim w=57.75u l=57.75u
+xcint2 ca cb cap_cmim w=57.75u l=57.75u
+xcint3 ca cb cap_cmim w=57.75u l=57.75u
+xcint4 ca cb cap_cmim w=57.75u l=57.75u
 xcx x vss cap_cmim w=36.5u l=36.5u  ; 2 pF
-cplate_cb cb vss 55f  ; bottom plate of xcint, 115 um square
-cplate_ca ca vss 5f  ; top plate of xcint
-
-* WIRE LOADS
-cwire_x x vss 20f
-cwire_out out vss 10f
 .ends
