@@ -99,17 +99,4 @@ xmgpdn gpd uphb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmpdec avdd gsrc avdd avdd sg13_hv_pmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.42 to 0.45 pF
 xmndec vss gsnk vss vss sg13_hv_nmos w=10u l=10u ng=1 $ gate capacitor, inverted, 0.40 to 0.43 pF
 
-* WIRE LOADS
-cwire_isrc isrc vss 20f
-cwire_isnk isnk vss 20f
-cwire_gsrc gsrc vss 20f
-cwire_gsnk gsnk vss 20f
-cwire_spgate spgate vss 5f
-cwire_sngate sngate vss 5f
-cwire_dump dump vss 30f
-cwire_spref spref vss 5f
-cwire_spout spout vss 5f
-cwire_snref snref vss 5f
-cwire_snout snout vss 5f
-
 .ends
