@@ -33,7 +33,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py layout/pcell.py
 # Magic's flat netlist of each drawn block, written by signoff, with its fingers merged for simulation.
 extract: $(CORE:%=$(BUILD)/extracted/merged/%.spice)
 
-$(BUILD)/extracted/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice layout/merge.py
+$(BUILD)/extracted/merged/%.spice: $(BUILD)/gds/%.gds spice/%.spice signoff/%.toml layout/merge.py
 	signoff extract signoff/$*.toml $*
 	mkdir -p $(@D)
 	python3 layout/merge.py $(BUILD)/extracted/$*.spice $@

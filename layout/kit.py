@@ -1,4 +1,3 @@
-"""Layers, kit PCells and drawing helpers shared by the core's layout scripts."""
 import json
 import os
 import subprocess
@@ -112,10 +111,12 @@ def tap_ring(cell, x0, y0, x1, y1, width=0.5, ptap=True):
     for i, b in enumerate(sides):
         rect(cell, ACTIV, *b)
         rect(cell, METAL[1], *b)
-        # Side cuts stay clear of the corner cuts.
-        cut = b if i < 2 else (b[0], b[1] + 0.2, b[2], b[3] - 0.2)
+        # Cuts keep 0.07 of active around them (Cnt.c), and side cuts stay clear of the corner cuts.
+        cut = (b[0] + 0.02, b[1] + 0.02, b[2] - 0.02, b[3] - 0.02)
+        if i >= 2:
+            cut = (cut[0], cut[1] + 0.2, cut[2], cut[3] - 0.2)
         via_array(cell, 0, *cut)
-        grow = 0.03 if ptap else 0.31
+        grow = 0.03 if ptap else 0.62  # NW.e1 under thick oxide
         rect(cell, PSD if ptap else NWELL, b[0] - grow, b[1] - grow, b[2] + grow, b[3] + grow)
 
 

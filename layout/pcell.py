@@ -1,8 +1,8 @@
-# Runs inside klayout -zz -r: writes each kit PCell of a JSON list into one GDS, one at a time.
 import json
 import pya
 
-specs = json.loads(open(spec).read())  # noqa: F821, set by -rd spec=FILE
+# KLayout runs this with -rd spec=FILE -rd out=FILE, and draws the PCells one at a time.
+specs = json.loads(open(spec).read())  # noqa: F821
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
 lib = pya.Library.library_by_name("SG13_dev", "sg13g2")
@@ -16,4 +16,4 @@ for item in specs:
     cell = ly.create_cell(item["name"])
     cell.copy_tree(pc)
 ly.cleanup()
-ly.write(out)  # noqa: F821, set by -rd out=FILE
+ly.write(out)  # noqa: F821

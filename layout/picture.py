@@ -1,10 +1,10 @@
-# Run inside klayout -zz -r, with gds=FILE and png=FILE set by -rd.
 import os
 
 import pya
 
-WIDTH = 640
+WIDTH = 480
 
+# KLayout runs this with -rd gds=FILE -rd png=FILE.
 view = pya.LayoutView()
 view.load_layout(gds, 0)  # noqa: F821
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))

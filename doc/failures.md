@@ -90,6 +90,22 @@ Each failure met while building the channel, with its cause and the fix. Figures
 - **Short reset after an overload, on transistors.** reset_int fell at the first rising edge after rst_n rose, so a 200 ns rst_n pulse after an overload left charge on C_int. At tt the reset switch's time constant is about 47 ns, and the pulse left 13 mV, which the settle removed (count 0 with the logic of build a18cb09). At slow it left 40 mV and the window opened with 70 mV on C_int, so the count read 34 against 0 (benches/short_reset.sp, signoff sim, schematic). reset_int is now released through two flip-flops, and the same deck reads 0 at tt and at slow.
 
 
+## Layout
+
+Each was met while the core was drawn, in the kit's KLayout deck, in signoff's LVS or on the extracted block's bench.
+
+- **Via pads under the minimum area.** Middle pads of stacked vias drawn 0.29 um square (0.084 um2) broke M2.d and M3.d (0.144 um2). They are now 0.38 to 0.4 um square.
+- **Notches at wire ends.** Wires 0.28 or 0.3 um wide ending on wider via pads left 5 nm steps that the deck reads as notches (M2.b). Wires and short jogs are now drawn as wide as the pads.
+- **Thick-oxide taps.** n-taps under ThickGateOx need 0.62 um of NWell around them (NW.e1), not 0.31, and tap cuts need 0.07 um of active (Cnt.c) and 0.09 um of pSD (Cnt.g2). Wells now grow 0.62 um and cuts sit 0.02 um further in.
+- **pSD gaps between neighbours.** Two long PMOS PCells side by side left 0.16 to 0.25 um between their pSD (pSD.b). One pSD rectangle now covers each group, and the input pair's row.
+- **Thick oxide.** ThickGateOx must reach 0.27 um past every active (TGO.a) and separate regions must be 0.86 um apart (TGO.e). Neighbouring regions of the sink are joined.
+- **Large via arrays.** Arrays of 4 by 4 cuts or more need the wider spacing of V3.b1 and V4.b1. The plate stacks use 2 by 2 arrays.
+- **rppd at the stripe pitch.** Resistor units placed at their own stripe pitch broke Sal.e, Rppd.a, Rppd.c, Rppd.e, Sal.d and the EXTBlock rules. Units now sit 13.82 um apart, so their salicide blocks just touch, and one pSD and one EXTBlock rectangle cover the row.
+- **Input pair dummies kept by LVS.** The dummies had their gates on avdd and their diffusion on tail, so netgen compared them as devices. Every dummy terminal is now on tail. Drains on avdd would have forward-biased the tail well.
+- **Latch nodes split.** In the switches, the gate track of xni and xpi never met the latch's drain riser, and LVS found p1 and p2 open. The track now reaches the riser through a via.
+- **Dead times 0.7 ns apart.** g1's Metal4 bus ran 25 um beside enb1 and coupled 8 fF to it, against 4 fF from g2 to enb2. The buses were reordered with a vss line between the enb and g buses, and the coupling fell to about 1 fF on each side.
+- **Steering nodes coupled.** The long parallel nf and ncs runs of the sink coupled 5.2 fF. The x track between them brings it to 1.6 fF, for 0.8 fF more on x.
+
 ## Benches and flow
 
 - **SPICE inline comments read as nodes.** A `*` in the middle of a device line was parsed as more nodes. Inline comments use `;` or `$`.
