@@ -66,13 +66,13 @@ signoff: rtl osdi extract
 	for config in $(CORE) jinloq; do signoff run signoff/$$config.toml || exit 1; done
 
 # RECORDS OUTSIDE CI
-robustness: rtl osdi
+robustness: rtl osdi extract
 	python3 benches/robustness.py
 
-crossings: rtl osdi
+crossings: rtl osdi extract
 	python3 benches/crossings.py
 
-release-sweep: rtl osdi
+release-sweep: rtl osdi extract
 	python3 benches/release_sweep.py
 
 clean:

@@ -2,7 +2,8 @@
 * Charge on C_int is read from its plates just before the window's first and last edges.
 * C_int at the run's corner comes from a replica of one of its four units, because the drawn core's
 * extracted netlist renames the integrator's capacitors.
-xcint_unit cint_unit 0 cap_cmim w=57.75u l=57.75u
+* Both plates sit on vss, so the replica has a DC path and adds no node that floats.
+xcint_unit 0 0 cap_cmim w=57.75u l=57.75u
 .csparam tstart={tstart} tend={tend} tstop={tstop} window={window} full_scale_na={full_scale_na}
 .csparam amp_mv={amp_mv} lead_deg={lead_deg} rs={rs} rm={rm} cm={cm} iref_na={iref_na}
 .save v(dvdd) v(done) v(xchannel.ca) v(xchannel.cb) i(vavdd)

@@ -440,3 +440,170 @@ found no serious fault, and the two minor ones below are taken here.
      - minor
      - The comments give the gate capacitance at the operating point. The size stays.
      - ranges_op on the circuits of build 2a878a9 at tt, slow and fast, schematic: xmpdec 0.438, 0.424 and 0.452 pF, xmndec 0.417, 0.404 and 0.430 pF. The ranges bench's compliance figure (the full scale's drift 20 to 30 us after x steps 0.3 V towards the rail) is 0.00006%, 0.00003% and 0.0002% at tt, slow and fast, against 0.0045%, 0.0064% and 0.0039% on build 4cba33d, because the branch gates now sit on a diode and recover sooner.
+
+Drawn core
+==========
+
+The integrator, the switches and source_sink are drawn by one short script each (layout/), which places
+the kit's PCells, drawn through KLayout one at a time, and wires them with gdstk. Each block passes the
+kit's KLayout DRC and signoff's LVS in a configuration of its own (signoff/integrator.toml,
+switches.toml and source_sink.toml), with one row on the block alone. The channel's configuration
+simulates the three from Magic's C-only extraction, and the estimated wire and plate loads have left
+their schematics.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Block
+     - Devices
+     - As drawn
+   * - integrator
+     - input pair xm1, xm2
+     - 24 fingers of 8 um in units of two, D ABBA ABBA ABBA D, in a well of their own on tail. The dummies have every terminal on tail.
+   * - integrator
+     - NMOS mirror xm3, xm4
+     - single 7 um fingers, D A B B A D, with the cascodes xm5 and xm6 beside them.
+   * - integrator
+     - C_int
+     - four 5 pF units of 57.75 um in a 2 by 2 array, all with the top plate on ca, on one TopMetal1 sheet (ca) and one Metal5 sheet (cb). ca and cb leave mirrored about the array's middle. No circuit lies under a MIM.
+   * - switches
+     - bridge xs1a, xs1b, xs2a, xs2b with their dummies
+     - four rows mirrored about the axis between the ca and cb straps (x to ca, out to ca, out to cb, x to cb), each switch between its half-size dummies. The gate trunks come down in pairs, so each switch sees the other phase's trunk at the same distance. The reset switch stands across the axis.
+   * - switches
+     - phase drivers
+     - one cell placed twice (ramp resistor, ramp capacitor, inverter, pull-up, pull-down and one half of the phase latch).
+   * - source_sink
+     - branches
+     - per polarity a stack of twelve single fingers at a 1.2 um pitch: a dummy, four coarse, the fine branch, five coarse, a dummy. The common node (pc, nc) is one bar on one side and the coarse drains one bar on the other. Dummies are tied wholly to their rail.
+   * - source_sink
+     - degeneration rppd
+     - each polarity's three 1.5 MOhm units (output, reference, branch-gate column) side by side, with a two-stripe dummy tied to vss at each end of the group.
+   * - source_sink
+     - rings
+     - an n-tap ring on avdd around the source's well and a p-tap ring on vss around the sink. The shifters and gate inverters sit outside both rings.
+
+Wires that carry signal charge
+------------------------------
+
+Extracted capacitance of each net, the sum of Magic's capacitors on it in the block's own extraction
+(make extract on build 3468f18).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+     - Where
+   * - x
+     - 38.4
+     - 16.1
+     - 31.4 in the integrator (9.4 to tail, 4.5 to vcmf), 3.2 in the switches and 3.8 in source_sink, against 2 pF of C_X.
+   * - out
+     - 10.9
+     - 4.6
+     - 8.1 in the integrator and 2.8 in the switches.
+   * - ca
+     - 32.8
+     - 18.3
+     - 30.2 in the integrator, 12.9 of it to cb, and 2.6 in the switches.
+   * - cb
+     - 127.0
+     - 112.7
+     - 124.5 in the integrator, mostly the Metal5 sheet over the substrate, and 2.5 in the switches.
+   * - f1, f2
+     - 17.7, 19.3
+     - 3.7, 2.0
+     - folding nodes, 6.8 and 10.4 to tail and 3.8 between them.
+   * - pf, nf
+     - 2.9, 5.9
+     - 0.1, 2.1
+     - steering nodes, 1.1 and 1.6 to the coarse drains, 1.0 from nf to x.
+   * - pc, nc
+     - 2.3, 2.7
+     - 0.5, 1.7
+     - common nodes of the branches.
+   * - g1, g2, gr
+     - 13.5, 13.4, 14.2
+     - 7.3, 7.3, 1.4
+     - bridge gates, 3.4 between g1 and g2. gr couples 7.8 fF to enbr, and neither moves during a conversion.
+
+The plates differ by 94 fF, against the 50 fF of the estimates they replace. At each reversal of phi
+the bridge moves the charge of the plate loads between x and out, and the difference carries
+94 fF times the voltage on C_int, which stays within a few tens of mV while the loop tracks. That is about
+3 fC, or 0.01 charge step, a reversal, and four reversals in N = 256 leave under 0.05 count, so the
+plates are not balanced further.
+
+Area
+----
+
+signoff's figures on build 3468f18 (bounding boxes of the blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Block
+     - Area (um2)
+     - Parts, roughly
+   * - integrator
+     - 21,143
+     - 121.3 by 174.3 um. C_int 13,760 (the Metal5 sheet of 117.3 um), C_X 1,420, xrc 370, transistors 2,160, wiring and empty space 3,430.
+   * - switches
+     - 1,627
+     - 38.2 by 42.6 um. Ramp capacitors 324, resistors 150, devices and taps 450, wiring and empty space 700.
+   * - source_sink
+     - 19,653
+     - 94.0 by 209.0 um. The row of six 1.5 MOhm rppd and four dummies 13,150, the sink's ring 2,920, the source's ring and well 1,600, shifters and inverters 390, wiring and empty space 1,600.
+   * - core
+     - 42,423
+     - 0.042 mm2, against the aim of 0.03 mm2 and the 0.045 mm2 a channel of the reference chip (multi-channel impedance extraction chip, section "Test Results").
+
+The core lands 12,400 um2 above its aim. What would bring it down:
+
+- The degeneration resistors are 31% of the core. In rhigh (1,300 Ohm a square against 250 for rppd) the six units would take about a fifth of the area, some 10,000 um2 less, at the cost of rhigh's larger mismatch and temperature coefficient in the full scale's ratio.
+- C_int over the OTA and C_X would save the integrator's lower strip, about 6,000 um2, with a grounded Metal4 sheet between the bottom plate and the devices.
+- Laying xrc along the bottom of the integrator would close its empty patch, about 1,500 um2.
+
+Fingers merged for simulation
+-----------------------------
+
+Magic writes every finger as a device, so its extraction has 46, 37 and 60 MOS in the three blocks
+against 13, 37 and 44 in the schematics. ngspice evaluates every PSP instance at every iteration, so
+layout/merge.py joins parallel fingers into one device of the drawn finger count, with Magic's junction
+areas, and drops dummies shorted on all terminals. Every capacitor stays. signoff checks that the
+merged netlist matches the schematic.
+
+The real deck at tt, three runs side by side on build 3468f18 (signoff sim, ngspice's own analysis
+time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist of the core
+     - CPU (s)
+     - Count
+     - Corrected
+   * - schematic, no wire loads
+     - 326.8
+     - 56
+     - 57.29
+   * - extracted, fingers merged
+     - 346.8
+     - 56
+     - 56.62
+   * - extracted, as Magic writes it
+     - 462.9
+     - 58
+     - 58.01
+
+The two extracted netlists hold the same devices and capacitors, yet their corrected counts differ by
+1.4 counts. Their raw counts differ by one decision pair, and the corrected count carries an error of
+about one count that follows the decision pattern (R1, iref_step in the pending list), so the merge
+was not tried against it further.

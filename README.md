@@ -40,6 +40,25 @@ Jinloq is one channel of a lock-in impedance-to-digital converter, hard IP on IH
 | nsel2 to nsel0 | input | dvdd | N = 256 x 2^nsel, and 8192 for 6 and 7 |
 | done, count13 to count0 | output | dvdd | conversion finished, and the 14-bit two's-complement count |
 
+## Layout
+
+The core (integrator, switches and source_sink) is drawn by one script a block in layout/, which places the kit's PCells, drawn through KLayout, and wires them with gdstk. `make layout` writes build/gds/BLOCK.gds, and `make extract` has signoff write Magic's C-only extraction of each block and merges its fingers back into the schematic's devices for simulation (layout/merge.py). The comparator, the bias block and the logic are not drawn. Each block passes the kit's KLayout DRC and signoff's LVS, and meets one row of its own, in its configuration:
+
+| Block | Configuration | Row | Area (um2) | Size (um) |
+|---|---|---|---|---|
+| integrator | signoff/integrator.toml | OTA gm of at least 30 uS | 21,143 | 121.3 x 174.3 |
+| switches | signoff/switches.toml | dead time of at least 10 ns, and the layout fault | 1,627 | 38.2 x 42.6 |
+| source_sink | signoff/source_sink.toml | range ratio of 9.7 to 10.3 | 19,653 | 94.0 x 209.0 |
+| core | | | 42,423 | |
+
+The areas are signoff's figures on build 3468f18. The core takes 0.042 mm2, against the aim of 0.03 mm2 and the 0.045 mm2 a channel of the reference chip (multi-channel impedance extraction chip, section "Test Results"). doc/design_review.rst (Drawn core) gives the matching, the wires that carry signal charge, the area of each part and what would bring it down.
+
+| integrator | switches | source_sink |
+|---|---|---|
+| ![integrator](doc/integrator.png) | ![switches](doc/switches.png) | ![source_sink](doc/source_sink.png) |
+
+The pictures are drawn from the GDS by layout/picture.py (`make pictures`).
+
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole CI run (`.ci/run`) of build 2a878a9 on a clean clone with an empty HOME. It took 1288 s on 8 cores (10180 CPU-s by /usr/bin/time -v) and ended SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
@@ -83,7 +102,7 @@ The rows of the model, its agreement with the transistors, the logic bench and t
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF, Python 3, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF, KLayout, Magic and Netgen, Python 3 with gdstk, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the real-part bench at the typical corner, which prints the count, the ideal count and the error:
 
@@ -91,13 +110,19 @@ Run the real-part bench at the typical corner, which prints the count, the ideal
 make && signoff sim signoff/jinloq.toml real --corner tt
 ```
 
-Run the tests, which first install requirements.txt (NumPy and pytest) into a virtual environment of their own in build/venv:
+Draw the core and extract it, which the channel's benches then simulate:
+
+```
+make layout extract
+```
+
+Run the tests, which first install requirements.txt (NumPy, pytest and gdstk) into a virtual environment of their own in build/venv:
 
 ```
 make test
 ```
 
-`signoff run signoff/jinloq.toml` runs every bench at every corner of the specification and holds each figure to its row. Rows not met yet stand in signoff/pending with their best figure.
+`signoff run signoff/jinloq.toml` runs every bench at every corner of the specification and holds each figure to its row. Rows not met yet stand in signoff/pending with their best figure. `signoff run signoff/integrator.toml` (and switches.toml, source_sink.toml) checks one drawn block. `make signoff` runs all four, as CI does.
 
 ## Layout of the project
 
@@ -107,6 +132,7 @@ make test
 | rtl/ | conversion control, phase generator, d_cosim wrapper |
 | benches/ | ngspice decks, the count readout (count.py), the step guard of the whole-channel decks at clock and phi edges (edge_guard.va), the robustness sweep (robustness.py, `make robustness`), the reset release sweep (release_sweep.py, `make release-sweep`), the settle deck with a large comparator offset (settle_offset.sp, run by hand), the IREF step decks that write the electrode's charge (electrode_real.sp and iref_step.sp, run by hand, read by electrode_charge.py), the range step and the short reset after an overload (range_step.sp and short_reset.sp, run by hand), the bias block's operating point from five starting states (startup_op.sp, run by hand), the operating point of source and sink with their output devices, branch headroom and decoupling (ranges_op.sp, run by hand) and the crossings record (crossings.py, `make crossings`) |
 | sizing/ | gm/ID tables of the sg13_hv devices (generated by sizing/gmid.py) and a sizing script a block |
-| signoff/ | configuration, the locked limits, the pending list |
-| tests/ | pytest tests and the Icarus test of the conversion control |
-| doc/ | design review, design failures, robustness and crossings records (generated) |
+| layout/ | one layout script a block, the kit's layers and PCells (kit.py, pcell.py), the finger merge of the extraction (merge.py) and the layout pictures (picture.py) |
+| signoff/ | the channel's configuration, the locked limits, the pending list, and a configuration a drawn block with their corners |
+| tests/ | pytest tests, the Icarus test of the conversion control, and the layout fault's patch (tests/faults) |
+| doc/ | design review, design failures, robustness and crossings records (generated), layout pictures (generated) |
