@@ -579,8 +579,8 @@ layout/merge.py joins parallel fingers into one device of the drawn finger count
 areas, and drops dummies shorted on all terminals. Every capacitor stays. signoff checks that the
 merged netlist matches the schematic.
 
-The real deck at tt, three runs side by side on build 3468f18 (signoff sim, ngspice's own analysis
-time):
+The real deck at tt, three runs side by side on the circuits of build a30adb8 (signoff sim, ngspice's
+own analysis time):
 
 .. list-table::
    :header-rows: 1
@@ -591,19 +591,20 @@ time):
      - Count
      - Corrected
    * - schematic, no wire loads
-     - 326.8
+     - 346.3
      - 56
-     - 57.29
+     - 57.297
    * - extracted, fingers merged
-     - 346.8
+     - 364.1
      - 56
-     - 56.62
+     - 57.297
    * - extracted, as Magic writes it
-     - 462.9
-     - 58
-     - 58.01
+     - 502.7
+     - 56
+     - 57.298
 
-The two extracted netlists hold the same devices and capacitors, yet their corrected counts differ by
-1.4 counts. Their raw counts differ by one decision pair, and the corrected count carries an error of
-about one count that follows the decision pattern (R1, iref_step in the pending list), so the merge
-was not tried against it further.
+The three take about the same number of iterations (385,503, 390,953 and 391,015), so the merge
+saves the evaluation of the extra fingers and leaves the count as it was. The extraction costs 5% on
+the schematic. In the CI run of build a30adb8 the 29 conversion runs took 9525 CPU-s, against 9090 on
+the schematic of build 2a878a9, and the whole run 10896 CPU-s (182 CPU-minutes) in 24 minutes on
+8 cores.

@@ -61,42 +61,44 @@ The pictures are drawn from the GDS by layout/picture.py (`make pictures`).
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the logic from its RTL in d_cosim, in the whole CI run (`.ci/run`) of build 2a878a9 on a clean clone with an empty HOME. It took 1288 s on 8 cores (10180 CPU-s by /usr/bin/time -v) and ended SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
+Every figure below comes from the whole CI run (`.ci/run`) of build a30adb8 on a clean clone with an empty HOME, with the core (integrator, switches and source_sink) extracted from its layout, the bias block and the comparator from their schematics, and the logic from its RTL in d_cosim. signoff marks a row "schematic" wherever a block of its bench is not drawn. The run took 1426 s on 8 cores (10896 CPU-s by /usr/bin/time -v). The three drawn blocks ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | real_error, 50 nA in phase, 100 nA range (%FS) | 4 | 1.01 (count 56, corrected 57.30, ideal 57.65) | 1.01 (count 56, corrected 57.35) | 0.22 (count 58, corrected 57.57) |
 | conversion_typical (%FS) | 4 | 1.01 | | |
-| quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.98 (count -56, corrected -57.52, ideal -57.59) | 1.48 (count -60, corrected -57.43) | 0.25 (count -58, corrected -57.44) |
-| zero_offset, raw count (%FS) | 2 | 0 (count 0, corrected -0.37) | 1.23 (count 2, corrected 0.11) | 0 (count 0, corrected -0.37) |
-| zero_sigma, 20 samples at tt (%FS) | 1.5 | 0.093 (corrected offsets -0.16 to 0.37) | | |
+| quadrature_error, 5 nA, 10 nA range (%FS) | 4 | 0.98 (count -56, corrected -57.53, ideal -57.59) | 1.48 (count -60, corrected -57.65) | 0.25 (count -58, corrected -57.44) |
+| zero_offset, raw count (%FS) | 2 | 0 (count 0, corrected -0.30) | 0 (count 0, corrected -0.31) | 0 (count 0, corrected -0.28) |
+| zero_sigma, 20 samples at tt (%FS) | 1.5 | 0.089 (corrected offsets -0.25 to 0.30) | | |
 | range_ratio | 9.7 to 10.3 | 10.000 | 10.000 | 10.000 |
-| range_ratio_mismatch, 20 samples at tt | 9.7 to 10.3 | 9.819 to 10.089 | | |
-| ce_excursion, 100 nA, phi edges on the current peaks (mV) | 20 | 5.96 | 5.24 | 7.13 |
-| vcm_ripple, 1 nA drawn from vcm (mV) | 0.5 | 0.306 | 0.204 | 0.469 |
+| range_ratio_mismatch, 20 samples at tt | 9.7 to 10.3 | 9.896 to 10.124 | | |
+| ce_excursion, 100 nA, phi edges on the current peaks (mV) | 20 | 6.08 | 5.32 | 7.26 |
+| vcm_ripple, 1 nA drawn from vcm (mV) | 0.5 | 0.297 | 0.195 | 0.458 |
 | vcm_dc (mV) | -20 to 20 | -2.20 | -2.92 | -1.49 |
-| phase_margin, lowest of three electrode cases (deg) | 55 | 80.8 | 80.3 | 80.5 |
-| startup, 1 pF on iref, bias currents within 1% and references within 0.5 mV (us) | 100 | 56.9 | 76.6 | 47.9 |
-| supply_current, iref included (uA) | 12 | 6.04 | | |
-| dead_time_min and dead_time_max, both rails at both ends (ns) | 10 to 30 | 16.1 to 19.6 | 20.6 to 25.8 | 12.4 to 14.7 |
+| phase_margin, lowest of three electrode cases (deg) | 55 | 79.8 | 79.3 | 79.7 |
+| startup, 1 pF on iref, bias currents within 1% and references within 0.5 mV (us) | 100 | 56.6 | 76.5 | 48.0 |
+| supply_current, iref included (uA) | 12 | 6.02 | | |
+| dead_time_min and dead_time_max, both rails at both ends (ns) | 10 to 30 | 17.0 to 21.1 | 21.7 to 27.5 | 13.3 to 16.1 |
 | comparator_delay, both rails at both ends (ns) | 300 | 8.9 to 12.1 | 9.2 to 13.5 | 9.1 to 11.8 |
 
-The stretch row for the zero count (0.5 %FS) is missed at slow, where the raw count is 2. The count moves in steps of 2 (1.23 %FS), so only a raw count of 0 meets it.
+Against the schematic of build 2a878a9 (CI run), the extracted core leaves the corrected real counts within 0.01 count and moves the quadrature counts by at most 0.22 count (at slow). The zero count at slow fell from 2 to 0, and its corrected count moved by 0.42. The phase margin is 1 deg lower, and the dead times are 1 to 2 ns longer, mostly through the wiring on the ramp nodes.
+
+The stretch row for the zero count (0.5 %FS) is met by raw counts of 0 at every corner. The count moves in steps of 2 (1.23 %FS), so only a raw count of 0 meets it.
 
 Other figures:
-- The 29 conversion runs of the CI run above (real, quadrature, zero and the 20 zero samples) took 9090 CPU-s by ngspice's analysis time, and a whole real run 290, 308 and 313 CPU-s at slow, tt and fast, with eight runs side by side. doc/design_review.rst (X1) gives where a clock cycle's time goes.
-- Against the full scales of the ranges bench at each corner, the corrected real counts sit -0.37, -0.35 and -0.02 counts from N (2/pi) A cos(theta) / I_FS at tt, slow and fast, and the quadrature counts 0.09, 0.21 and 0.09 counts, within the 0.8 counts that the review allows (W2). On build e5145b6 the fast real count sat 1.17 counts above.
+- The 29 conversion runs of the CI run above (real, quadrature, zero and the 20 zero samples) took 9525 CPU-s by ngspice's analysis time, against 9090 CPU-s for the schematic of build 2a878a9, and a whole real run 325, 340 and 349 CPU-s at slow, tt and fast, with eight runs side by side. doc/design_review.rst (X1) gives where a clock cycle's time goes, and its section on the drawn core the cost of the extraction.
+- Against the full scales of the ranges bench at each corner, the corrected real counts sit -0.37, -0.35 and -0.02 counts from N (2/pi) A cos(theta) / I_FS at tt, slow and fast, and the quadrature counts 0.08, -0.01 and 0.09 counts, within the 0.8 counts that the review allows (W2). On build e5145b6 the fast real count sat 1.17 counts above.
 - The quadrature deck at tt and the zero deck at tt and 70 C give the same corrected counts within 0.01 with chgtol 1e-16 and reltol 3e-5 as with CI's settings (-57.502 and -0.348, hand runs of signoff sim on build c0cf4ec). The real deck's corrected counts moved by under 0.001 between trtol 3 and 7.
-- The dump sits up to 34.6, 32.5 and 39.5 mV from vcm at tt, slow and fast (excursion bench), within the plan's 50 mV. The bias block draws 1.21, 0.92 and 1.66 uA (ranges bench), over the plan's 1.5 uA at fast.
-- The comparator's reference sits 0.15, 0.36 and -0.13 mV from vcm at the decision at tt, slow and fast (excursion bench), against 12.87 mV at tt before its input followers.
-- The source and sink full scales are 99.95 and 99.99 nA at tt (ranges bench). Over the 20 ranges samples at tt their sigma is 1.06% and 1.35% on the 100 nA range and 1.28% and 1.59% on the 10 nA range, against the 1% aim, and 1.02%, 1.34%, 1.27% and 1.55% at fast (hand run of the same samples). The branch-gate columns of this build changed the draws. With the old draws kept the spread is that of build e5145b6 (doc/design_review.rst, Y1).
-- The source and sink output devices keep at least 0.349, 0.328 and 0.385 V (xmpout) and 0.333, 0.333 and 0.337 V (xmnout) over the ranges bench's phases at tt, slow and fast, 0.328 V or more at the five crossings (doc/crossings.md), and 0.306 V or more over the 20 samples at tt and at fast. Their branch gates come from columns of their own, and with the earlier rhigh lift xmpout kept 0.18 V at fast.
+- The dump sits up to 35.5, 33.6 and 39.7 mV from vcm at tt, slow and fast (excursion bench), within the plan's 50 mV. The bias block draws 1.21, 0.92 and 1.66 uA (ranges bench), over the plan's 1.5 uA at fast.
+- The comparator's reference sits 0.14, 0.35 and -0.13 mV from vcm at the decision at tt, slow and fast (excursion bench), against 12.87 mV at tt before its input followers.
+- The source and sink full scales are 99.95 and 99.99 nA at tt (ranges bench). Over the 20 ranges samples at tt their sigma is 0.89% and 1.12% on the 100 nA range and 0.95% and 1.62% on the 10 nA range, against the 1% aim. The extracted netlist lists its devices in another order than the schematic, so the samples drew new values (1.06%, 1.35%, 1.28% and 1.59% on the schematic of build 2a878a9).
+- The source and sink output devices keep at least 0.349, 0.328 and 0.385 V (xmpout) and 0.333, 0.333 and 0.337 V (xmnout) over the ranges bench's phases at tt, slow and fast, and 0.314 V or more over the 20 samples at tt. On the schematic of build 2a878a9 they kept 0.328 V or more at the five crossings (doc/crossings.md) and 0.306 V or more over the samples at tt and at fast. Their branch gates come from columns of their own, and with the earlier rhigh lift xmpout kept 0.18 V at fast.
 - The zero deck at tt with the reset release stepped through one phi period in 16 steps reads raw counts of 0 or plus or minus 2 and corrected counts of -0.343 to 0.279 (doc/release_sweep.md, build a18cb09, before the steering change of X1). The zero bench runs at the worst of these phases.
 - With a comparator offset of 13.5 charge steps in all and 9 nA in quadrature on the 10 nA range, the channel reads 0 at slow against an ideal of 0.07, and with 17.1 steps it reads -6 (benches/settle_offset.sp, hand runs of signoff sim of build 48af515 at slow, schematic).
 - The zero deck with the range stepped from 100 nA to 10 nA one cycle before its window reads -2 (corrected -0.34) at tt, and after an overload that leaves 0.74 V on C_int a 200 ns reset pulse gives a count of 0 at tt and slow (hand decks range_step and short_reset, signoff sim of build 39d328a, schematic).
 - With IREF and the readout's full scale at 105 nA the real deck at tt reads 55.83 corrected, 1.25 counts below the 100 nA run, where the 5% step explains 2.75 (hand decks electrode_real and iref_step, signoff sim of build 0e7002a at tt, schematic, 260 CPU-s each by /usr/bin/time). The loop's charge accounting holds to 0.08 count. The rest is the electrode's charge, which ce's 1.3 mV or -3.3 mV offset during each packet moves by about one count with the decision pattern (benches/electrode_charge.py). This is listed as pending and was not run again on these circuits.
-- Each block's bench meets its row at five crossings of process, supply, temperature and passives, with start-up at most 79.7 us (doc/crossings.md, build 2a878a9).
-- make robustness on build 2a878a9 made all 111 of its planned whole-channel runs, 64 cycles into the window, and every one reached its end, in 11810 CPU-s by ngspice with eight runs side by side (doc/robustness.md). They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with its mismatch samples at each corner.
+- Each block's bench meets its row at five crossings of process, supply, temperature and passives, with start-up at most 79.7 us (doc/crossings.md, build 2a878a9, schematic).
+- make robustness on build 2a878a9 (schematic) made all 111 of its planned whole-channel runs, 64 cycles into the window, and every one reached its end, in 11810 CPU-s by ngspice with eight runs side by side (doc/robustness.md). They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with its mismatch samples at each corner.
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
 

@@ -115,3 +115,4 @@ Each was met while the core was drawn, in the kit's KLayout deck, in signoff's L
 - **Electrode returned to the bias block's vcmf.** When each case of the stability bench got its own bias block, the electrode models at first returned to that block's vcmf, as they had to the ideal source. vcmf is a 3 MOhm, 0.5 pF filter node, so the 100 pF electrode carried x onto the OTA's other input and cancelled most of the loop gain. The 100 nA case read a unity-gain frequency of 63.8 kHz and a false 136.7 deg margin at tt, and the 10 nA case 89.1 deg against 82.4 (signoff sim stability, schematic). In the channel the electrode returns to the working electrode, which the benches drive from vcm through a sensing source, so the stability bench now returns it to a unity-gain source that follows its case's vcm. The margins are then 80.6, 80.2 and 80.4 deg at tt, slow and fast, against 80.1, 79.7 and 80.0 deg with ideal bias (build c34c658).
 - **vmax warnings from the bias dividers.** With the bias blocks in, gmin stepping in the stability bench at fast drove the rhigh of the vcm divider and the vcmf filter past their vmax. The operating point still converged, with the same figures. The bench now starts vcm and vcmf of each case at vdd/2, and the fast run is clean. A warning on the OTA's cascode resistor of the transconductance case remains in the tt run's gmin stepping and moves no figure. Without rshunt the bench now converges at every corner, but with warnings on many more resistors and a singular matrix during gmin stepping, so rshunt stays.
 - **Operating-point bench stopped after the tap change.** Once the comparator's tap lost its capacitor, the tap node of benches/startup_op.sp hung on one rhigh terminal, and a nodeset on it made KLU stop with "the needed element doesn't exist in the matrix" and then "out of memory" at every corner. The bench no longer sets the tap, which follows vcm.
+- **Floating C_int replica.** The count readout first took C_int from a replica unit with one plate on a node of its own. That node had no DC path, the operating point failed with a singular matrix at the replica's inner node, and the transient fallback let every whole-channel run at slow stop early and one zero sample at tt fail its start (CI run of build 3468f18). The replica now has both plates on vss.
