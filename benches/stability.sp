@@ -115,10 +115,6 @@ vgm_out gm_out 0 dc 0
 .nodeset v(vcmf_a)={vdd/2} v(vcmf_b)={vdd/2} v(vcmf_c)={vdd/2} v(vcmf_g)={vdd/2}
 
 .control
-* With the core extracted, gmin and source stepping failed at ss MOS with bcs passives, 3.3 V and 27 C,
-* and so did the 10 us transient that ngspice then tries. The operating point now comes from a 200 us
-* transient alone, longer than the bias block's start-up.
-optran 0 0 0 100n 200u 0
 save v(x_a) v(x_b) v(x_c) v(out_a) v(out_b) v(out_c) v(drv_a) v(drv_b) v(drv_c)
 + v(vcmf_a) v(vcmf_b) v(vcmf_c)
 + i(vz_a) i(vz_b) i(vz_c) i(vota_c) i(vgm_out)
