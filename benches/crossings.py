@@ -187,9 +187,9 @@ def below_least(figure):
 
 # RECORD
 def build_conditions(jobs):
-    build, dirty = build_state(ROOT, ("spice", "benches", "signoff"))
-    return f"Build {build}{' with uncommitted circuit, bench or configuration changes' if dirty else ''}, " \
-           f"schematic, {jobs} runs side by side."
+    build, dirty = build_state(ROOT, ("spice", "benches", "signoff", "layout"))
+    return f"Build {build}{' with uncommitted circuit, layout, bench or configuration changes' if dirty else ''}, " \
+           f"the core extracted from its layout and the other blocks from their schematics, {jobs} runs side by side."
 
 
 def cell(text):
