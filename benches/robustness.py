@@ -168,8 +168,9 @@ def collect_case(case):
 
 
 def build_conditions(jobs, sample_jobs=1):
-    build, dirty = build_state(ROOT, ("spice", "benches", "rtl"))
-    return f"Build {build}{' with uncommitted circuit or bench changes' if dirty else ''}, schematic, " \
+    build, dirty = build_state(ROOT, ("spice", "benches", "rtl", "layout"))
+    return f"Build {build}{' with uncommitted circuit, layout or bench changes' if dirty else ''}, " \
+           "the core extracted from its layout and the other blocks from their schematics, " \
            f"{jobs} {'case' if jobs == 1 else 'cases'} side by side" + \
            (f", {sample_jobs} runs side by side within a mismatch case." if sample_jobs > 1 else ".")
 
