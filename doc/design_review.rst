@@ -608,3 +608,14 @@ saves the evaluation of the extra fingers and leaves the count as it was. The ex
 the schematic. In the CI run of build a30adb8 the 29 conversion runs took 9525 CPU-s, against 9090 on
 the schematic of build 2a878a9, and the whole run 10896 CPU-s (182 CPU-minutes) in 24 minutes on
 8 cores.
+
+Open after drawing
+------------------
+
+- make crossings on build b81b9ff meets every row at the five crossings with the core extracted, but
+  for the stability bench at ss MOS with bcs passives, 3.3 V and 27 C, which finds no operating
+  point. Either the integrator or source_sink from its schematic lets it converge, and three attempts
+  on the bench's operating point are in doc/failures.md. It stands in the pending list
+  (stability_crossing).
+- The full-scale sigma over the 20 ranges samples reads 0.89%, 1.12%, 0.95% and 1.62% on the
+  extracted source_sink (CI run of build a30adb8), with draws that differ from the schematic's.

@@ -116,3 +116,7 @@ Each was met while the core was drawn, in the kit's KLayout deck, in signoff's L
 - **vmax warnings from the bias dividers.** With the bias blocks in, gmin stepping in the stability bench at fast drove the rhigh of the vcm divider and the vcmf filter past their vmax. The operating point still converged, with the same figures. The bench now starts vcm and vcmf of each case at vdd/2, and the fast run is clean. A warning on the OTA's cascode resistor of the transconductance case remains in the tt run's gmin stepping and moves no figure. Without rshunt the bench now converges at every corner, but with warnings on many more resistors and a singular matrix during gmin stepping, so rshunt stays.
 - **Operating-point bench stopped after the tap change.** Once the comparator's tap lost its capacitor, the tap node of benches/startup_op.sp hung on one rhigh terminal, and a nodeset on it made KLU stop with "the needed element doesn't exist in the matrix" and then "out of memory" at every corner. The bench no longer sets the tap, which follows vcm.
 - **Floating C_int replica.** The count readout first took C_int from a replica unit with one plate on a node of its own. That node had no DC path, the operating point failed with a singular matrix at the replica's inner node, and the transient fallback let every whole-channel run at slow stop early and one zero sample at tt fail its start (CI run of build 3468f18). The replica now has both plates on vss.
+- **Stability bench without an operating point at one crossing (open).** With the core extracted, the stability bench finds no operating point at ss MOS with bcs passives, 3.3 V and 27 C (make crossings on build b81b9ff), where the schematic gave 80.07 deg. Dynamic and true gmin stepping, source stepping and ngspice's 10 us transient all fail. With the integrator or source_sink swapped back to its schematic the same deck converges (79.78 and 78.97 deg, hand runs), so no single block is at fault and the bench's four self-biased bias blocks sit on a marginal path. Three attempts, none kept:
+  - itl1 of 1000 with 100 gmin and source steps failed the same way.
+  - An operating point from a 200 us transient alone (optran 0 0 0 100n 200u 0) gave 79.04 deg there, but then the fast, 2.7 V and 70 C crossing failed with trouble at the comparator's latch. Steps of 10 or 20 ns brought that crossing back to 79.40 deg. This was not tried at every corner and crossing.
+  - A ramped supply gave an operating point of 86.28 deg at fast, 2.7 V and 70 C, another state than the 79.40 deg of the stepped one, and with the stepping first it left no unity-gain crossing (360 deg) at the failing crossing. A ramp is therefore not used.
