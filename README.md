@@ -61,7 +61,7 @@ The pictures are drawn from the GDS by layout/picture.py (`make pictures`).
 
 ## Results
 
-Every figure below comes from the whole CI run (`.ci/run`) of build a30adb8 on a clean clone with an empty HOME, with the core (integrator, switches and source_sink) extracted from its layout, the bias block and the comparator from their schematics, and the logic from its RTL in d_cosim. signoff marks a row "schematic" wherever a block of its bench is not drawn. The run took 1426 s on 8 cores (10896 CPU-s by /usr/bin/time -v). The three drawn blocks ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
+Every figure below comes from the whole CI run (`.ci/run`) of build a30adb8 on a clean clone with an empty HOME, with the core (integrator, switches and source_sink) extracted from its layout, the bias block and the comparator from their schematics, and the logic from its RTL in d_cosim. Every row but comparator_delay, whose bench holds the comparator alone, simulates the drawn blocks of its bench from their extraction. signoff marks a row "schematic" wherever a block of its bench is not drawn. The run took 1426 s on 8 cores (10896 CPU-s by /usr/bin/time -v). The three drawn blocks ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every transistor row met and the model and logic rows pending. Whole-channel rows are at N = 256 with phi at 2 kHz, and the zero rows at 70 C with the reset released at the worst phase of the release sweep.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
