@@ -18,12 +18,9 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126,
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}  # VIA[n] joins METAL[n] and METAL[n+1]
 
 # RULES (um)
-WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
-SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64}
 VIA_SIZE = {0: 0.16, 1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}  # 0 is the contact
 VIA_SPACE = {0: 0.18, 1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42}
 VIA_END = {0: 0.05, 1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.1}  # enclosure on every side, the larger end rule
-TOP_ENC = {1: 0.05, 2: 0.05, 3: 0.05, 4: 0.05, 5: 0.42}
 
 KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 HERE = os.path.dirname(os.path.abspath(__file__))
