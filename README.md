@@ -98,7 +98,7 @@ Other figures:
 - The zero deck with the range stepped from 100 nA to 10 nA one cycle before its window reads -2 (corrected -0.34) at tt, and after an overload that leaves 0.74 V on C_int a 200 ns reset pulse gives a count of 0 at tt and slow (hand decks range_step and short_reset, signoff sim of build 39d328a, schematic).
 - With IREF and the readout's full scale at 105 nA the real deck at tt reads 55.83 corrected, 1.25 counts below the 100 nA run, where the 5% step explains 2.75 (hand decks electrode_real and iref_step, signoff sim of build 0e7002a at tt, schematic, 260 CPU-s each by /usr/bin/time). The loop's charge accounting holds to 0.08 count. The rest is the electrode's charge, which ce's 1.3 mV or -3.3 mV offset during each packet moves by about one count with the decision pattern (benches/electrode_charge.py). This is listed as pending and was not run again on these circuits.
 - With the core extracted, each block's bench meets its row at five crossings of process, supply, temperature and passives, with start-up at most 79.4 us, but for the stability bench at ss MOS with bcs passives, 3.3 V and 27 C, which finds no operating point (doc/crossings.md, build b81b9ff, and doc/failures.md). It is listed as pending (stability_crossing).
-- make robustness on build 2a878a9 (schematic) made all 111 of its planned whole-channel runs, 64 cycles into the window, and every one reached its end, in 11810 CPU-s by ngspice with eight runs side by side (doc/robustness.md). They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with its mismatch samples at each corner.
+- make robustness on build d33a673, with the core extracted, made all 111 of its planned whole-channel runs, 64 cycles into the window, and every one reached its end, in 17383 CPU-s by ngspice with eight cases side by side, against 11810 CPU-s for the schematic of build 2a878a9 in another sitting (doc/robustness.md). They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with its mismatch samples at each corner.
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
 
