@@ -619,3 +619,6 @@ Open after drawing
   (stability_crossing).
 - The full-scale sigma over the 20 ranges samples reads 0.89%, 1.12%, 0.95% and 1.62% on the
   extracted source_sink (CI run of build a30adb8), with draws that differ from the schematic's.
+- The zero count's stretch row stays missed. The CI run of build a30adb8 read 0 at its one release
+  phase, but the release sweep reads plus or minus 2 at 5 of 16 phases (doc/release_sweep.md,
+  pending key zero_stretch).

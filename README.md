@@ -76,14 +76,14 @@ Every figure below comes from the whole CI run (`.ci/run`) of build a30adb8 on a
 | vcm_ripple, 1 nA drawn from vcm (mV) | 0.5 | 0.297 | 0.195 | 0.458 |
 | vcm_dc (mV) | -20 to 20 | -2.20 | -2.92 | -1.49 |
 | phase_margin, lowest of three electrode cases (deg) | 55 | 79.8 | 79.3 | 79.7 |
-| startup, 1 pF on iref, bias currents within 1% and references within 0.5 mV (us) | 100 | 56.6 | 76.5 | 48.0 |
+| startup, supplies ramped from 0 in 10 us, timed from the start of the ramp (a faster ramp can take longer), 1 pF on iref, bias currents within 1% and references within 0.5 mV (us) | 100 | 56.6 | 76.5 | 48.0 |
 | supply_current, iref included (uA) | 12 | 6.02 | | |
 | dead_time_min and dead_time_max, both rails at both ends (ns) | 10 to 30 | 17.0 to 21.1 | 21.7 to 27.5 | 13.3 to 16.1 |
 | comparator_delay, both rails at both ends (ns) | 300 | 8.9 to 12.1 | 9.2 to 13.5 | 9.1 to 11.8 |
 
 Against the schematic of build 2a878a9 (CI run), the extracted core leaves the corrected real counts within 0.01 count and moves the quadrature counts by at most 0.22 count (at slow). The zero count at slow fell from 2 to 0, and its corrected count moved by 0.42. The phase margin is 1 deg lower, and the dead times are 1 to 2 ns longer, mostly through the wiring on the ramp nodes.
 
-The stretch row for the zero count (0.5 %FS) is met by raw counts of 0 at every corner. The count moves in steps of 2 (1.23 %FS), so only a raw count of 0 meets it.
+The stretch row for the zero count (0.5 %FS) is not met. The count moves in steps of 2 (1.23 %FS), and the raw count reads 0 or plus or minus 2 with the phase of the reset release against phi (doc/release_sweep.md).
 
 Other figures:
 - The 29 conversion runs of the CI run above (real, quadrature, zero and the 20 zero samples) took 9525 CPU-s by ngspice's analysis time, against 9090 CPU-s for the schematic of build 2a878a9, and a whole real run 325, 340 and 349 CPU-s at slow, tt and fast, with eight runs side by side. doc/design_review.rst (X1) gives where a clock cycle's time goes, and its section on the drawn core the cost of the extraction.
@@ -97,7 +97,7 @@ Other figures:
 - With a comparator offset of 13.5 charge steps in all and 9 nA in quadrature on the 10 nA range, the channel reads 0 at slow against an ideal of 0.07, and with 17.1 steps it reads -6 (benches/settle_offset.sp, hand runs of signoff sim of build 48af515 at slow, schematic).
 - The zero deck with the range stepped from 100 nA to 10 nA one cycle before its window reads -2 (corrected -0.34) at tt, and after an overload that leaves 0.74 V on C_int a 200 ns reset pulse gives a count of 0 at tt and slow (hand decks range_step and short_reset, signoff sim of build 39d328a, schematic).
 - With IREF and the readout's full scale at 105 nA the real deck at tt reads 55.83 corrected, 1.25 counts below the 100 nA run, where the 5% step explains 2.75 (hand decks electrode_real and iref_step, signoff sim of build 0e7002a at tt, schematic, 260 CPU-s each by /usr/bin/time). The loop's charge accounting holds to 0.08 count. The rest is the electrode's charge, which ce's 1.3 mV or -3.3 mV offset during each packet moves by about one count with the decision pattern (benches/electrode_charge.py). This is listed as pending and was not run again on these circuits.
-- With the core extracted, each block's bench meets its row at five crossings of process, supply, temperature and passives, with start-up at most 79.4 us, but for the stability bench at ss MOS with bcs passives, 3.3 V and 27 C, which finds no operating point (doc/crossings.md, build b81b9ff, and doc/failures.md). It is listed as pending (stability_crossing).
+- With the core extracted, each block's bench meets its row at five crossings of process, supply, temperature and passives, but for the stability bench at ss MOS with bcs passives, 3.3 V and 27 C, which finds no operating point (doc/crossings.md, build b81b9ff, and doc/failures.md). It is listed as pending (stability_crossing). Start-up at the crossings takes at most 79.4 us, with the supplies ramped from 0 in 10 us, timed from the start of the ramp. A faster ramp can take longer.
 - make robustness on build d33a673, with the core extracted, made all 111 of its planned whole-channel runs, 64 cycles into the window, and every one reached its end, in 17383 CPU-s by ngspice with eight cases side by side, against 11810 CPU-s for the schematic of build 2a878a9 in another sitting (doc/robustness.md). They are the real deck at 12 stimulus phases with phi at 2 kHz and 1 kHz at tt, slow and fast, and the zero deck at 70 C with its mismatch samples at each corner.
 
 The rows of the model, its agreement with the transistors, the logic bench and the flow are not built yet. They stand, with every missed row, in signoff/pending.
